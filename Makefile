@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CELLS := lna_core sf_buffer bias_ref bias_dac gm_sense comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/fillband.toml
+
+.PHONY: all deps netlists rtl chain test signoff poles clean
+
+all: netlists rtl
+
+# PYTHON PACKAGES
+deps: build/.deps
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# SCHEMATICS
+# xschem exits 1 without a netlist where HOME has no .xschem folder
+netlists: $(NETLISTS)
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem $<
+	test -s $@ && grep -q '^\.subckt $* ' $@
+
+# CALIBRATION LOGIC
+rtl: build/rtl/sar_cal.vvp
+build/rtl/sar_cal.vvp: rtl/sar_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# MAIN JOB: the whole circuit at typical
+chain: deps all
+	signoff sim $(CONFIG) chain --corner tt
+
+test: deps all
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps all
+	signoff run $(CONFIG)
+
+# Pole-converging figure of stage 1
+poles: deps all
+	$(PYTHON) -m fillband.poles
+
+clean:
+	rm -rf build

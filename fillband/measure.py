@@ -1,0 +1,241 @@
+"""Figures of the amplifier from simulated data."""
+
+import numpy as np
+from scipy import linalg, signal
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def db20(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def db10(value):
+    return 10 * np.log10(value)
+
+
+def _band(freq, values, low, high):
+    freq, values = np.asarray(freq), np.asarray(values)
+    inside = (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points between {low:g} and {high:g} Hz")
+    if freq[inside].min() > low * 1.01 or freq[inside].max() < high * 0.99:
+        raise MeasureError(f"the sweep does not reach both band edges {low:g} and {high:g} Hz")
+    return freq[inside], values[inside]
+
+
+def band_min(freq, values, low, high):
+    return float(np.min(_band(freq, values, low, high)[1]))
+
+
+def band_max(freq, values, low, high):
+    return float(np.max(_band(freq, values, low, high)[1]))
+
+
+def ripple(freq, gain_db, low, high):
+    """Greatest minus least gain in the band, in dB."""
+    values = _band(freq, gain_db, low, high)[1]
+    return float(np.max(values) - np.min(values))
+
+
+def at(freq, values, where):
+    """Linear interpolation at one frequency inside the sweep."""
+    freq = np.asarray(freq)
+    if not freq.min() <= where <= freq.max():
+        raise MeasureError(f"{where:g} Hz lies outside the sweep")
+    return float(np.interp(where, freq, np.asarray(values)))
+
+
+# NOISE
+
+def noise_figure(input_noise, source_ohms, temperature_c):
+    """NF in dB referred to a 290 K source, from the input-referred noise density (V^2/Hz) of a .noise run.
+
+    The source resistor of the run sits at the circuit's temperature, so its own 4kTR is taken out
+    before the rest is set against a 290 K source.
+    """
+    input_noise = np.asarray(input_noise, dtype=float)
+    if np.any(input_noise <= 0):
+        raise MeasureError("input-referred noise must be positive")
+    source_now = 4 * BOLTZMANN * (temperature_c + 273.15) * source_ohms
+    added = input_noise - source_now
+    if np.any(added < -1e-3 * source_now):
+        raise MeasureError("the input-referred noise is below the source resistor's own noise")
+    return 10 * np.log10(1 + np.maximum(added, 0) / (4 * BOLTZMANN * T0 * source_ohms))
+
+
+# STABILITY
+
+def rollett(s11, s12, s21, s22):
+    """Rollett K and |Delta| of a two-port, point by point."""
+    s11, s12, s21, s22 = map(np.asarray, (s11, s12, s21, s22))
+    delta = s11 * s22 - s12 * s21
+    product = np.abs(s12 * s21)
+    if np.any(product == 0):
+        raise MeasureError("S12*S21 is zero, so K is undefined")
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * product)
+    return k, np.abs(delta)
+
+
+def uniform(time, values, step=None):
+    """The waveform on an even time grid, for spectra and filters."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if len(time) < 4 or np.any(np.diff(time) < 0):
+        raise MeasureError("a waveform needs at least four points in time order")
+    step = step or float(np.min(np.diff(time)[np.diff(time) > 0]))
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, values)
+
+
+def highpass(time, values, corner_hz):
+    """High-pass by FFT on an even grid, with a raised-cosine edge from half the corner up to it to
+    avoid Gibbs ripple. The record less its linear trend is mirrored first, so that the FFT sees no
+    jump where it wraps around."""
+    values = signal.detrend(values)
+    mirrored = np.concatenate([values, values[::-1]])
+    spectrum = np.fft.rfft(mirrored)
+    share = np.clip(2 * np.fft.rfftfreq(len(mirrored), time[1] - time[0]) / corner_hz - 1, 0, 1)
+    spectrum *= 0.5 - 0.5 * np.cos(np.pi * share)
+    return np.fft.irfft(spectrum, len(mirrored))[:len(values)]
+
+
+def ringing(time, values, kick_end, window, corner_hz=1e9, tail_share=0.1):
+    """(ring_ratio, tail_ratio) of the ringing after a kick.
+
+    ring_ratio is the peak of the ringing above corner_hz in the later half of the window over the
+    peak in the earlier half. tail_ratio is the peak in the last tail_share of the window over the
+    peak of the earlier half, so a steady oscillation, which gives a ratio near 1, still fails a small
+    bound on the tail.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time[-1] < kick_end + window * (1 - 1e-6):
+        raise MeasureError("the run ends before the window does")
+    inside = (time >= kick_end) & (time <= kick_end + window)
+    grid, even = uniform(time[inside], values[inside], window / 20000)
+    ring = np.abs(highpass(grid, even, corner_hz))
+    half = grid < kick_end + window / 2
+    first = np.max(ring[half])
+    if first <= 0:
+        raise MeasureError("no ringing after the kick: the kick did not reach the node")
+    tail = grid >= kick_end + window * (1 - tail_share)
+    return float(np.max(ring[~half]) / first), float(np.max(ring[tail]) / first)
+
+
+# TONES AND INTERCEPTS
+
+def tone(time, values, freq):
+    """Complex amplitude of one tone, by a DFT over the whole (even, coherent) record."""
+    time, values = np.asarray(time), np.asarray(values)
+    periods = (time[-1] - time[0] + (time[1] - time[0])) * freq
+    if periods < 2:
+        raise MeasureError(f"the record holds under two periods of {freq:g} Hz")
+    return complex(2 * np.mean(values * np.exp(-2j * np.pi * freq * time)))
+
+
+def two_tone(time, values, f1, f2):
+    """Amplitudes of the two tones and of the third-order products below and above them.
+
+    The record is trimmed to a whole number of periods of the tone spacing, so the four lines are
+    bins of the same DFT.
+    """
+    low, high = sorted((f1, f2))
+    spacing = high - low
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    periods = int(np.floor((time[-1] - time[0]) * spacing + 1e-9))
+    if periods < 1:
+        raise MeasureError("the record is shorter than one period of the tone spacing")
+    count = periods * int(np.ceil(16 * (2 * high - low) / spacing))
+    grid = time[-1] - periods / spacing + np.arange(count) * (periods / spacing / count)
+    even = np.interp(grid, time, values)
+    return {name: abs(tone(grid, even, freq)) for name, freq in
+            (("low", low), ("high", high), ("im3_low", 2 * low - high), ("im3_high", 2 * high - low))}
+
+
+def intercept(powers_dbm, fundamental_dbm, im3_dbm, slope_window=(2.4, 3.6)):
+    """Input intercept from fundamental and IM3 output powers at two or more input powers.
+
+    Each point gives Pin + (Pfund - Pim3)/2. The IM3 slope between the points must lie in
+    slope_window and the fundamental's near 1, or the points are outside the weakly nonlinear
+    region and the figure is refused. The lower of the two points' intercepts is returned.
+    """
+    powers, fund, im3 = (np.asarray(x, dtype=float) for x in (powers_dbm, fundamental_dbm, im3_dbm))
+    if len(powers) < 2 or not len(powers) == len(fund) == len(im3):
+        raise MeasureError("an intercept needs at least two input powers with one fundamental and one IM3 each")
+    order = np.argsort(powers)
+    powers, fund, im3 = powers[order], fund[order], im3[order]
+    if np.any(np.diff(powers) <= 0):
+        raise MeasureError("the input powers must differ")
+    im3_slope = np.polyfit(powers, im3, 1)[0]
+    fund_slope = np.polyfit(powers, fund, 1)[0]
+    if not slope_window[0] <= im3_slope <= slope_window[1]:
+        raise MeasureError(f"IM3 slope {im3_slope:.2f} dB/dB lies outside {slope_window}")
+    if not 0.8 <= fund_slope <= 1.2:
+        raise MeasureError(f"fundamental slope {fund_slope:.2f} dB/dB is not near 1")
+    return float(np.min(powers + (fund - im3) / 2))
+
+
+def iip3_from_lines(powers_dbm, lines_per_power, load_ohms=50.0):
+    """IIP3 in dBm from the line amplitudes (volts) at each input power; the worse side counts."""
+    def dbm(volts):
+        return 10 * np.log10(volts ** 2 / (2 * load_ohms) / 1e-3)
+
+    sides = []
+    for tone_name, im3_name in (("low", "im3_low"), ("high", "im3_high")):
+        fund = [dbm(lines[tone_name]) for lines in lines_per_power]
+        im3 = [dbm(lines[im3_name]) for lines in lines_per_power]
+        sides.append(intercept(powers_dbm, fund, im3))
+    return min(sides)
+
+
+# RATIONAL FITS
+
+def rational_fit(freq, response, poles, zeros=None, iterations=30):
+    """Poles and zeros (rad/s) of N(s)/D(s) fitted to a complex frequency response.
+
+    Sanathanan-Koerner iteration: each step solves a linear least-squares problem weighted by the
+    previous denominator. Frequencies are scaled to the sweep's centre for conditioning.
+    """
+    freq, response = np.asarray(freq, dtype=float), np.asarray(response, dtype=complex)
+    zeros = poles - 1 if zeros is None else zeros
+    scale = 2 * np.pi * np.sqrt(freq.min() * freq.max())
+    s = 2j * np.pi * freq / scale
+    weight = np.ones_like(s)
+    for _ in range(iterations):
+        numerator = np.stack([s ** k for k in range(zeros + 1)], axis=1)
+        denominator = np.stack([-response * s ** k for k in range(poles)], axis=1)
+        matrix = np.concatenate([numerator, denominator], axis=1) / weight[:, None]
+        target = response * s ** poles / weight
+        real_matrix = np.concatenate([matrix.real, matrix.imag])
+        real_target = np.concatenate([target.real, target.imag])
+        solution, *_ = linalg.lstsq(real_matrix, real_target)
+        b = solution[:zeros + 1]
+        a = np.concatenate([solution[zeros + 1:], [1.0]])
+        new_weight = np.polyval(a[::-1], s)
+        if np.allclose(new_weight, weight, rtol=1e-10, atol=0):
+            break
+        weight = new_weight
+    fit = np.polyval(b[::-1], s) / np.polyval(a[::-1], s)
+    error = float(np.max(np.abs(fit - response)) / np.max(np.abs(response)))
+    return np.roots(a[::-1]) * scale, np.roots(b[::-1]) * scale if zeros else np.array([]), error
+
+
+def pole_pairs(roots):
+    """Complex poles as (natural frequency in Hz, Q), upper half-plane only, lowest first."""
+    pairs = []
+    for root in roots:
+        if root.imag > 0:
+            natural = abs(root)
+            pairs.append((natural / (2 * np.pi), natural / (-2 * root.real) if root.real != 0 else np.inf))
+    return sorted(pairs)
+
+
+def fit_check(error, bound=0.02):
+    if not error < bound:
+        raise MeasureError(f"the rational fit misses the data by {error:.1%}")
+    return error
+

@@ -1,0 +1,60 @@
+"""The rf bench: calibration with the RTL, then S parameters, noise and a ringdown at the found code."""
+
+import numpy as np
+import skrf
+
+from fillband import calibration, measure, rawfile, spice
+
+LOW, HIGH, CENTRE = 3.1e9, 4.8e9, 4.0e9
+MID_CODE = 16
+
+
+def s_parameters(corner, code, step):
+    spice.run(corner, step, spice.template("small_signal.sp", **calibration.held(code), TOUCHSTONE=f"{step}.s2p"))
+    network = skrf.Network(str(corner.folder / f"{step}.s2p"))
+    return network.f, network.s
+
+
+def noise(corner, code):
+    spice.run(corner, "noise", spice.template("noise.sp", **calibration.held(code), RAW="noise.raw"))
+    curves = rawfile.plot(corner.folder / "noise.raw", "Noise Spectral Density")
+    freq = curves.scale.real
+    return freq, measure.noise_figure(curves["inoise_spectrum"].real, 50.0, corner.temp)
+
+
+def ringdown(corner, code):
+    """A charge kick at the common-gate sources and the follower gate: each is held 50 mV off its
+    operating point by .ic and released at the start of the run."""
+    text = spice.run(corner, "kick_op", spice.template("kick_op.sp", **calibration.held(code)))
+    levels = spice.values(text, "v_s2", "v_s4", "v_follower")
+    spice.run(corner, "kick", spice.template("kick.sp", **calibration.held(code), RAW="kick.raw",
+                                             V_S2=levels[0] + 0.05, V_S4=levels[1] + 0.05, V_FOLLOWER=levels[2] + 0.05))
+    run = rawfile.plot(corner.folder / "kick.raw", "Transient")
+    return measure.ringing(run["time"], run["v(rf_out)"], 0.0, 10e-9)
+
+
+def figures(corner):
+    code = calibration.run(corner)
+    freq, s = s_parameters(corner, code, "sp")
+    s21_db = measure.db20(s[:, 1, 0])
+    k, delta = measure.rollett(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
+    noise_freq, nf_db = noise(corner, code)
+    mid_freq, mid = s_parameters(corner, MID_CODE, "sp_mid")
+    ring_ratio, ring_tail = ringdown(corner, code)
+    return {
+        "code": code,
+        "s21_min_db": measure.band_min(freq, s21_db, LOW, HIGH),
+        "ripple_db": measure.ripple(freq, s21_db, LOW, HIGH),
+        "nf_max_db": measure.band_max(noise_freq, nf_db, LOW, HIGH),
+        "s11_max_db": measure.band_max(freq, measure.db20(s[:, 0, 0]), LOW, HIGH),
+        "k_min": float(np.min(k)),
+        "delta_max": float(np.max(delta)),
+        "ring_ratio": ring_ratio,
+        "ring_tail": ring_tail,
+        "s21_4g_db": measure.at(freq, s21_db, CENTRE),
+        "s21_4g_mid_db": measure.at(mid_freq, measure.db20(mid[:, 1, 0]), CENTRE),
+    }
+
+
+if __name__ == "__main__":
+    spice.main(figures)

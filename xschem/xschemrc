@@ -1,0 +1,2 @@
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+set top_is_subckt 1
