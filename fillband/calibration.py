@@ -17,7 +17,8 @@ def run(corner):
 
 
 def held(code):
-    """Template fields that hold the code pins at a fixed code through the pin buffers."""
+    """Template field HELD: the IP with its code pins held through the pin buffers."""
     if not 0 <= code < 2 ** BITS:
         raise ValueError(f"code {code} is outside 0..{2 ** BITS - 1}")
-    return {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
+    bits = {f"CODE{bit}": (code >> bit) & 1 for bit in range(BITS)}
+    return {"HELD": spice.template("held_code.sp", **bits)}

@@ -7,6 +7,8 @@ from fillband import calibration, measure, rawfile, spice
 
 LOW, HIGH, CENTRE = 3.1e9, 4.8e9, 4.0e9
 MID_CODE = 16
+# Kicked nodes: the common-gate sources and the follower gate
+NODES = {"NODE_S2": "xdut.xamp.s2", "NODE_S4": "xdut.xamp.s4", "NODE_FOLLOWER": "xdut.xamp.d3"}
 
 
 def s_parameters(corner, code, step):
@@ -25,9 +27,9 @@ def noise(corner, code):
 def ringdown(corner, code):
     """A charge kick at the common-gate sources and the follower gate: each is held 50 mV off its
     operating point by .ic and released at the start of the run."""
-    text = spice.run(corner, "kick_op", spice.template("kick_op.sp", **calibration.held(code)))
+    text = spice.run(corner, "kick_op", spice.template("kick_op.sp", **calibration.held(code), **NODES))
     levels = spice.values(text, "v_s2", "v_s4", "v_follower")
-    spice.run(corner, "kick", spice.template("kick.sp", **calibration.held(code), RAW="kick.raw",
+    spice.run(corner, "kick", spice.template("kick.sp", **calibration.held(code), **NODES, RAW="kick.raw",
                                              V_S2=levels[0] + 0.05, V_S4=levels[1] + 0.05, V_FOLLOWER=levels[2] + 0.05))
     run = rawfile.plot(corner.folder / "kick.raw", "Transient")
     return measure.ringing(run["time"], run["v(rf_out)"], 0.0, 10e-9)

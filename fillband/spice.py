@@ -46,6 +46,19 @@ def template(name, **values):
     return text
 
 
+PROJECT_FILES = ("spice/coils.sp", "spice/lna_amp.sp", "spice/logic_io.sp", "spice/fillband_lna.sp", "benches/board.sp")
+
+
+def project_text(corner):
+    """The levels above the leaf cells and the bench's board, with $ROOT filled in. ngspice lowers the case of a
+    path in sim_args, so the compiled RTL is reached through a link in the run folder."""
+    link = corner.folder / "sar_cal.vvp"
+    if not link.exists():
+        link.symlink_to(ROOT / "build/rtl/sar_cal.vvp")
+    text = "\n".join((ROOT / name).read_text() for name in PROJECT_FILES)
+    return text.replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp").replace("$ROOT", str(ROOT))
+
+
 def run(corner, step, body, minutes=20):
     """Run one step's deck in the corner's folder and return its log. Any ngspice error raises."""
     deck = corner.folder / f"{step}.sp"
@@ -53,10 +66,7 @@ def run(corner, step, body, minutes=20):
         f"* fillband {step} at {corner.name}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
-        f'.include "{ROOT}/spice/coils.sp"',
-        f'.include "{ROOT}/spice/lna_amp.sp"',
-        f'.include "{ROOT}/spice/logic_io.sp"',
-        f'.include "{ROOT}/spice/fillband_lna.sp"',
+        project_text(corner),
         body,
         ".end", ""]))
     log = corner.folder / f"{step}.log"

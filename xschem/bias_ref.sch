@@ -49,8 +49,8 @@ C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=vdd}
 T {L=1 keeps the mirror out of short-channel range;} -60 -590 0 0 0.2 0.2 {}
 T {at ss, -20 C, 1.7 V vp still sits 0.5 V above vss} -60 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MN1
-W=4
-L=2
+W=0.8
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -67,8 +67,8 @@ C {lab_pin.sym} 20 -330 0 1 {name=l10 lab=vn}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MN2
-W=16
-L=2
+W=3.2
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -84,7 +84,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l13 lab=vn}
 C {lab_pin.sym} 220 -330 0 1 {name=l14 lab=vp}
 C {lab_pin.sym} 220 -270 0 1 {name=l15 lab=nr}
 C {lab_pin.sym} 220 -300 0 1 {name=l16 lab=vss}
-T {1:4 pair, L=2 so it stays square-law and gm(MN1) = 1/RB} -60 -380 0 0 0.2 0.2 {}
+T {1:4 pair at the replica's length and current density, so the replica's gm tracks 1/RB} -60 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -150 0 0 {name=RB
 W=1
 L=25.05
@@ -94,7 +94,7 @@ mult=1}
 C {lab_pin.sym} 200 -180 0 1 {name=l17 lab=nr}
 C {lab_pin.sym} 200 -120 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 180 -150 0 0 {name=l19 lab=vss}
-T {about 8.5k, 10 uA in each branch at tt} 240 -160 0 0 0.2 0.2 {}
+T {about 8.5k, 8.3 uA in each branch at tt} 240 -160 0 0 0.2 0.2 {}
 T {START-UP} 500 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=MS1
 W=0.42
@@ -155,9 +155,9 @@ C {lab_pin.sym} 820 -300 0 1 {name=l31 lab=vss}
 T {injects vp into vn only while su is high} 860 -320 0 0 0.2 0.2 {}
 T {LOOP COPIES} 1200 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MPD
-W=20
+W=24
 L=1
-nf=5
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1180 -500 0 0 {name=l32 lab=vp}
 C {lab_pin.sym} 1220 -530 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 1220 -470 0 1 {name=l34 lab=idac}
 C {lab_pin.sym} 1220 -500 0 1 {name=l35 lab=vdd}
-T {idac = 1.25 x loop, 12.5 uA} 1260 -520 0 0 0.2 0.2 {}
+T {idac = 1.5 x loop, 12.5 uA} 1260 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=MPF
 W=32
 L=1
@@ -193,8 +193,8 @@ C {lab_pin.sym} 1520 -470 0 1 {name=l38 lab=a}
 C {lab_pin.sym} 1520 -500 0 1 {name=l39 lab=vdd}
 T {twice the loop current into MV} 1560 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -150 0 0 {name=MT
-W=8
-L=2
+W=1.6
+L=0.15
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -231,7 +231,7 @@ C {lab_pin.sym} 1220 120 0 1 {name=l45 lab=a}
 C {lab_pin.sym} 1220 180 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1220 150 0 1 {name=l47 lab=vss}
 T {Short and dense on purpose: its Vgs rises at hot and at ss,} 1000 200 0 0 0.2 0.2 {}
-T {which offsets most of RV's high corner, so isf holds 95 uA there} 1000 220 0 0 0.2 0.2 {}
+T {which offsets most of RV's corner spread, so isf stays in 93 to 109 uA} 1000 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MIA
 W=8
 L=0.5
@@ -347,7 +347,7 @@ C {lab_pin.sym} 2400 180 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 2380 150 0 0 {name=l75 lab=vss}
 T {about 39k, 25 uA at tt} 2460 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPS
-W=40
+W=41.2
 L=0.5
 nf=16
 mult=1
@@ -364,7 +364,7 @@ C {lab_pin.sym} 2680 0 0 0 {name=l76 lab=ob}
 C {lab_pin.sym} 2720 -30 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 2720 30 0 1 {name=l78 lab=isf}
 C {lab_pin.sym} 2720 0 0 1 {name=l79 lab=vdd}
-T {isf = 4 x MPR} 2760 -20 0 0 0.2 0.2 {}
+T {isf = 4.1 x MPR, 100 uA at tt} 2760 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MPI
 W=5
 L=0.5

@@ -307,8 +307,8 @@ C {lab_pin.sym} 1570 -730 0 1 {name=l62 lab=xb}
 C {lab_pin.sym} 1570 -670 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1570 -700 0 1 {name=l64 lab=vss}
 T {REFERENCE CURRENT} 2000 -1000 0 0 0.4 0.4 {}
-T {isense (12.5 uA) is copied 1:1 into the string sink, the string source,} 2000 -970 0 0 0.2 0.2 {}
-T {the vref leg and both cascode bias diodes. MEN opens the input while idle.} 2000 -950 0 0 0.2 0.2 {}
+T {isense (12.5 uA) is copied 1:1 into the string sink, the string source} 2000 -970 0 0 0.2 0.2 {}
+T {and both cascode bias diodes, and 5:1 into the vref leg. MEN opens the input while idle.} 2000 -950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -850 0 0 {name=MEN
 W=2
 L=0.15
@@ -472,9 +472,9 @@ C {lab_pin.sym} 3270 -880 0 1 {name=l98 lab=vdd}
 C {lab_pin.sym} 3270 -820 0 1 {name=l99 lab=hi}
 C {lab_pin.sym} 3270 -850 0 1 {name=l100 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -850 0 0 {name=MPR
-W=16
+W=80
 L=1
-nf=4
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -546,8 +546,8 @@ C {lab_pin.sym} 150 -80 0 1 {name=l118 lab=vb}
 C {lab_pin.sym} 150 -20 0 1 {name=l119 lab=lo}
 C {lab_pin.sym} 130 -50 0 0 {name=l120 lab=vss}
 T {VREF LEG} 500 -350 0 0 0.4 0.4 {}
-T {29 series units of the string unit, so vref = 29 dV. CREF holds vref} 500 -320 0 0 0.2 0.2 {}
-T {against comparator kickback as the 2 pF pin load holds rext.} 500 -300 0 0 0.2 0.2 {}
+T {Six series units at five times the current, so vref = 30 dV. The low source resistance} 500 -320 0 0 0.2 0.2 {}
+T {(14k) and CREF let vref recover from each strobe's kick within 0.1 us, as rext does.} 500 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -200 0 0 {name=RV0
 W=1
 L=6
@@ -600,215 +600,8 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1100 -230 0 1 {name=l136 lab=rv5}
-C {lab_pin.sym} 1100 -170 0 1 {name=l137 lab=rv6}
+C {lab_pin.sym} 1100 -170 0 1 {name=l137 lab=vss}
 C {lab_pin.sym} 1080 -200 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1220 -200 0 0 {name=RV6
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1220 -230 0 1 {name=l139 lab=rv6}
-C {lab_pin.sym} 1220 -170 0 1 {name=l140 lab=rv7}
-C {lab_pin.sym} 1200 -200 0 0 {name=l141 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1340 -200 0 0 {name=RV7
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1340 -230 0 1 {name=l142 lab=rv7}
-C {lab_pin.sym} 1340 -170 0 1 {name=l143 lab=rv8}
-C {lab_pin.sym} 1320 -200 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 -200 0 0 {name=RV8
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1460 -230 0 1 {name=l145 lab=rv8}
-C {lab_pin.sym} 1460 -170 0 1 {name=l146 lab=rv9}
-C {lab_pin.sym} 1440 -200 0 0 {name=l147 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1580 -200 0 0 {name=RV9
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1580 -230 0 1 {name=l148 lab=rv9}
-C {lab_pin.sym} 1580 -170 0 1 {name=l149 lab=rv10}
-C {lab_pin.sym} 1560 -200 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 -200 0 0 {name=RV10
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1700 -230 0 1 {name=l151 lab=rv10}
-C {lab_pin.sym} 1700 -170 0 1 {name=l152 lab=rv11}
-C {lab_pin.sym} 1680 -200 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 -200 0 0 {name=RV11
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1820 -230 0 1 {name=l154 lab=rv11}
-C {lab_pin.sym} 1820 -170 0 1 {name=l155 lab=rv12}
-C {lab_pin.sym} 1800 -200 0 0 {name=l156 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1940 -200 0 0 {name=RV12
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1940 -230 0 1 {name=l157 lab=rv12}
-C {lab_pin.sym} 1940 -170 0 1 {name=l158 lab=rv13}
-C {lab_pin.sym} 1920 -200 0 0 {name=l159 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2060 -200 0 0 {name=RV13
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2060 -230 0 1 {name=l160 lab=rv13}
-C {lab_pin.sym} 2060 -170 0 1 {name=l161 lab=rv14}
-C {lab_pin.sym} 2040 -200 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2180 -200 0 0 {name=RV14
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2180 -230 0 1 {name=l163 lab=rv14}
-C {lab_pin.sym} 2180 -170 0 1 {name=l164 lab=rv15}
-C {lab_pin.sym} 2160 -200 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 500 -50 0 0 {name=RV15
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 500 -80 0 1 {name=l166 lab=rv15}
-C {lab_pin.sym} 500 -20 0 1 {name=l167 lab=rv16}
-C {lab_pin.sym} 480 -50 0 0 {name=l168 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 620 -50 0 0 {name=RV16
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 620 -80 0 1 {name=l169 lab=rv16}
-C {lab_pin.sym} 620 -20 0 1 {name=l170 lab=rv17}
-C {lab_pin.sym} 600 -50 0 0 {name=l171 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 740 -50 0 0 {name=RV17
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 740 -80 0 1 {name=l172 lab=rv17}
-C {lab_pin.sym} 740 -20 0 1 {name=l173 lab=rv18}
-C {lab_pin.sym} 720 -50 0 0 {name=l174 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 860 -50 0 0 {name=RV18
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 860 -80 0 1 {name=l175 lab=rv18}
-C {lab_pin.sym} 860 -20 0 1 {name=l176 lab=rv19}
-C {lab_pin.sym} 840 -50 0 0 {name=l177 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 980 -50 0 0 {name=RV19
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 980 -80 0 1 {name=l178 lab=rv19}
-C {lab_pin.sym} 980 -20 0 1 {name=l179 lab=rv20}
-C {lab_pin.sym} 960 -50 0 0 {name=l180 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 -50 0 0 {name=RV20
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1100 -80 0 1 {name=l181 lab=rv20}
-C {lab_pin.sym} 1100 -20 0 1 {name=l182 lab=rv21}
-C {lab_pin.sym} 1080 -50 0 0 {name=l183 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1220 -50 0 0 {name=RV21
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1220 -80 0 1 {name=l184 lab=rv21}
-C {lab_pin.sym} 1220 -20 0 1 {name=l185 lab=rv22}
-C {lab_pin.sym} 1200 -50 0 0 {name=l186 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1340 -50 0 0 {name=RV22
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1340 -80 0 1 {name=l187 lab=rv22}
-C {lab_pin.sym} 1340 -20 0 1 {name=l188 lab=rv23}
-C {lab_pin.sym} 1320 -50 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1460 -50 0 0 {name=RV23
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1460 -80 0 1 {name=l190 lab=rv23}
-C {lab_pin.sym} 1460 -20 0 1 {name=l191 lab=rv24}
-C {lab_pin.sym} 1440 -50 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1580 -50 0 0 {name=RV24
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1580 -80 0 1 {name=l193 lab=rv24}
-C {lab_pin.sym} 1580 -20 0 1 {name=l194 lab=rv25}
-C {lab_pin.sym} 1560 -50 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1700 -50 0 0 {name=RV25
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1700 -80 0 1 {name=l196 lab=rv25}
-C {lab_pin.sym} 1700 -20 0 1 {name=l197 lab=rv26}
-C {lab_pin.sym} 1680 -50 0 0 {name=l198 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1820 -50 0 0 {name=RV26
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1820 -80 0 1 {name=l199 lab=rv26}
-C {lab_pin.sym} 1820 -20 0 1 {name=l200 lab=rv27}
-C {lab_pin.sym} 1800 -50 0 0 {name=l201 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1940 -50 0 0 {name=RV27
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1940 -80 0 1 {name=l202 lab=rv27}
-C {lab_pin.sym} 1940 -20 0 1 {name=l203 lab=rv28}
-C {lab_pin.sym} 1920 -50 0 0 {name=l204 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2060 -50 0 0 {name=RV28
-W=1
-L=6
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2060 -80 0 1 {name=l205 lab=rv28}
-C {lab_pin.sym} 2060 -20 0 1 {name=l206 lab=vss}
-C {lab_pin.sym} 2040 -50 0 0 {name=l207 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -150 0 0 {name=CREF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -180 0 1 {name=l208 lab=vref}
 C {lab_pin.sym} 2400 -120 0 1 {name=l209 lab=vss}

@@ -1,0 +1,15 @@
+{{HELD}}
+
+* SOURCE AND LOAD
+rsource rf_in 0 50
+rload rf_out 0 50
+
+.control
+op
+let v_s2 = v({{NODE_S2}})
+let v_s4 = v({{NODE_S4}})
+let v_follower = v({{NODE_FOLLOWER}})
+print v_s2
+print v_s4
+print v_follower
+.endc
