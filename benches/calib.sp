@@ -1,10 +1,11 @@
 fillband-lna calibration: full scale at the comparator inputs and the comparator trip point
+.include "$ROOT/spice/coils.sp"
 .include "$ROOT/spice/lna_amp.sp"
 .include "$ROOT/spice/logic_io.sp"
 .include "$ROOT/spice/fillband_lna.sp"
+.include "$ROOT/benches/board.sp"
 
 .param vdd=1.8 rext_scale=1
-.param rext_nom=4.02k
 .param shift=0
 
 * SUPPLY

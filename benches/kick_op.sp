@@ -12,4 +12,6 @@ let v_follower = v({{NODE_FOLLOWER}})
 print v_s2
 print v_s4
 print v_follower
+let sink_ma = 1000 * @{{DEVICE_SINK}}[id]
+print sink_ma
 .endc

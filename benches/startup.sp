@@ -1,8 +1,8 @@
 fillband-lna bias reference start-up after fast and slow supply ramps
 .include "$ROOT/spice/logic_io.sp"
+.include "$ROOT/benches/board.sp"
 
 .param vdd=1.8 rext_scale=1
-.param rext_nom=4.02k
 .param ramp=1u kick=0
 
 * SUPPLY

@@ -5,7 +5,7 @@ import numpy as np
 from fillband import calibration, measure, rawfile, spice
 
 TONES = (3.95e9, 4.05e9)
-POWERS_DBM = (-27.0, -21.0)  # available power of each tone
+POWERS_DBM = (-33.0, -27.0)  # available power of each tone
 SETTLE, RECORD = 5e-9, 20e-9  # the record holds two periods of the 100 MHz spacing
 
 

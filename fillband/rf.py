@@ -9,6 +9,7 @@ LOW, HIGH, CENTRE = 3.1e9, 4.8e9, 4.0e9
 MID_CODE = 16
 # Kicked nodes: the common-gate sources and the follower gate
 NODES = {"NODE_S2": "xdut.xamp.s2", "NODE_S4": "xdut.xamp.s4", "NODE_FOLLOWER": "xdut.xamp.d3"}
+SINK = "m.xdut.xamp.xsf.xm6.msky130_fd_pr__nfet_01v8"
 
 
 def s_parameters(corner, code, step):
@@ -21,18 +22,19 @@ def noise(corner, code):
     spice.run(corner, "noise", spice.template("noise.sp", **calibration.held(code), RAW="noise.raw"))
     curves = rawfile.plot(corner.folder / "noise.raw", "Noise Spectral Density")
     freq = curves.scale.real
-    return freq, measure.noise_figure(curves["inoise_spectrum"].real, 50.0, corner.temp)
+    # ngspice gives the density in V/sqrt(Hz)
+    return freq, measure.noise_figure(curves["inoise_spectrum"].real ** 2, 50.0, corner.temp)
 
 
 def ringdown(corner, code):
     """A charge kick at the common-gate sources and the follower gate: each is held 50 mV off its
     operating point by .ic and released at the start of the run."""
-    text = spice.run(corner, "kick_op", spice.template("kick_op.sp", **calibration.held(code), **NODES))
-    levels = spice.values(text, "v_s2", "v_s4", "v_follower")
+    text = spice.run(corner, "kick_op", spice.template("kick_op.sp", **calibration.held(code), **NODES, DEVICE_SINK=SINK))
+    *levels, sink_ma = spice.values(text, "v_s2", "v_s4", "v_follower", "sink_ma")
     spice.run(corner, "kick", spice.template("kick.sp", **calibration.held(code), **NODES, RAW="kick.raw",
                                              V_S2=levels[0] + 0.05, V_S4=levels[1] + 0.05, V_FOLLOWER=levels[2] + 0.05))
     run = rawfile.plot(corner.folder / "kick.raw", "Transient")
-    return measure.ringing(run["time"], run["v(rf_out)"], 0.0, 10e-9)
+    return (*measure.ringing(run["time"], run["v(rf_out)"], 0.0, 10e-9), sink_ma)
 
 
 def figures(corner):
@@ -42,7 +44,7 @@ def figures(corner):
     k, delta = measure.rollett(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
     noise_freq, nf_db = noise(corner, code)
     mid_freq, mid = s_parameters(corner, MID_CODE, "sp_mid")
-    ring_ratio, ring_tail = ringdown(corner, code)
+    ring_ratio, ring_tail, sink_ma = ringdown(corner, code)
     return {
         "code": code,
         "s21_min_db": measure.band_min(freq, s21_db, LOW, HIGH),
@@ -54,6 +56,7 @@ def figures(corner):
         "ring_ratio": ring_ratio,
         "ring_tail": ring_tail,
         "s21_4g_db": measure.at(freq, s21_db, CENTRE),
+        "sink_ma": sink_ma,
         "s21_4g_mid_db": measure.at(mid_freq, measure.db20(mid[:, 1, 0]), CENTRE),
     }
 
