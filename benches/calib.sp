@@ -25,7 +25,8 @@ cboard rext vss 2p
 itrip vss rext pwl(0 0 1.5u 0 1.501u {shift} 9.5u {shift+30m/(rext_nom*rext_scale)})
 
 * LOGIC DRIVE
-* Codes 0, 31 and 16 until 2 us, 3 us and 4 us in the full-scale run. The trip run holds code 16 from 0.9 us and strobes
+* Codes 0, 31 and 16 until 3 us, 5 us and 6 us in the full-scale run. The sense path settles with a tail of
+* about a microsecond, so each code is held for two. The trip run holds code 16 from 0.9 us and strobes
 * every 150 ns from 1.6 us while the pin current ramps. The trip offset is the settled difference just before
 * the strobe that first sets q.
 vcal cal_en vss pwl(0 0 0.6u 0 0.601u {vdd})
@@ -35,28 +36,28 @@ vcode3 code3 vss pwl(0 0 {tzero-1n} 0 {tzero} {vdd} {tone-1n} {vdd} {tone} 0)
 vcode2 code2 vss pwl(0 0 {tzero-1n} 0 {tzero} {vdd} {tone-1n} {vdd} {tone} 0)
 vcode1 code1 vss pwl(0 0 {tzero-1n} 0 {tzero} {vdd} {tone-1n} {vdd} {tone} 0)
 vcode0 code0 vss pwl(0 0 {tzero-1n} 0 {tzero} {vdd} {tone-1n} {vdd} {tone} 0)
-.param tzero=2u tone=3u tcode=2u
+.param tzero=3u tone=5u tcode=3u
 vclk cmp_clk vss pulse(0 {vdd} {tclk} 1n 1n 49n 150n)
 .param tclk=100u
 cq q vss 5f
 
-.tran 1n 4u
+.tran 1n 6u
 .control
 set wr_singlescale
 run
 let dv = v(rext) - v(xdut.vref)
-meas tran d0_early find dv at=1.85u
-meas tran d0 find dv at=1.98u
-meas tran d31_early find dv at=2.85u
-meas tran d31 find dv at=2.98u
-meas tran d16 find dv at=3.98u
-meas tran vref_16 find v(xdut.vref) at=3.98u
-meas tran rext_v find v(rext) at=2.98u
-meas tran rext_i find i(vrext) at=2.98u
+meas tran d0_early find dv at=2.85u
+meas tran d0 find dv at=2.98u
+meas tran d31_early find dv at=4.85u
+meas tran d31 find dv at=4.98u
+meas tran d16 find dv at=5.98u
+meas tran vref_16 find v(xdut.vref) at=5.98u
+meas tran rext_v find v(rext) at=4.98u
+meas tran rext_i find i(vrext) at=4.98u
 let rx = rext_v / rext_i
 let drift = abs(d0 - d0_early) + abs(d31 - d31_early)
 if drift < 1m
-  meas tran settled find v(vdd) at=3.9u
+  meas tran settled find v(vdd) at=5.9u
 else
   meas tran settled find v(vdd) at=1
 end

@@ -3,7 +3,7 @@
 
 * INPUT BLOCK AND MATCH
 xcin rf_in nin sky130_fd_pr__cap_mim_m3_1 W=40 L=40   $ 3.2 pF
-xcmatch nin vss sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7   $ 151 fF, lifts the low band edge of S11
+xcmatch nin vss sky130_fd_pr__cap_mim_m3_1 W=8.7 L=8.7   $ 151 fF, L-match shunt
 
 * COILS
 xcoils nin g1 s1 x1 s2 d1 g2c s3 x2 s4 d3 g4c vc vdd vss coils lgc1={lgc1} lgc2={lgc2} k1={k1} k2={k2}

@@ -31,9 +31,9 @@ C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=out}
 T {follower, body tied to its source in its own p-well} 40 -560 0 0 0.2 0.2 {}
 T {SINK} 500 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -500 0 0 {name=M6
-W=96
+W=98
 L=0.15
-nf=48
+nf=49
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {lab_pin.sym} 520 -530 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 480 -500 0 0 {name=l6 lab=isf}
 C {lab_pin.sym} 520 -470 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 520 -500 0 1 {name=l8 lab=vss}
-T {sink, 48 x isf} 540 -560 0 0 0.2 0.2 {}
+T {sink, 49 x isf so it keeps 4.3 mA at 90 uA and ss, -20 C} 540 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=MD6
 W=2
 L=0.15
