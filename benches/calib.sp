@@ -6,7 +6,7 @@ fillband-lna calibration: full scale at the comparator inputs and the comparator
 .include "$ROOT/benches/board.sp"
 
 .param vdd=1.8 rext_scale=1
-.param shift=0
+.param shift=0 span=0
 
 * SUPPLY
 vdd vdd 0 pwl(0 0 0.5u {vdd})
@@ -22,11 +22,11 @@ rext rext rext_low {rext_nom*rext_scale}
 vrext rext_low vss 0
 cboard rext vss 2p
 * Bench current into the pin for the trip run, zero in the full-scale run
-itrip vss rext pwl(0 0 1.5u 0 1.501u {shift} 9.5u {shift+30m/(rext_nom*rext_scale)})
+itrip vss rext pwl(0 0 1.5u 0 1.501u {shift} 9.5u {shift+span/(rext_nom*rext_scale)})
 
 * LOGIC DRIVE
-* Codes 0, 31 and 16 until 3 us, 5 us and 6 us in the full-scale run. The sense path settles with a tail of
-* about a microsecond, so each code is held for two. The trip run holds code 16 from 0.9 us and strobes
+* Codes 0, 31 and 16 until 3 us, 5 us and 6 us in the full-scale run. At ss_cold the bias takes about
+* 2 us after the supply ramp to settle within 1 mV at the comparator, so each code is held for 2 us. The trip run holds code 16 from 0.9 us and strobes
 * every 150 ns from 1.6 us while the pin current ramps. The trip offset is the settled difference just before
 * the strobe that first sets q.
 vcal cal_en vss pwl(0 0 0.6u 0 0.601u {vdd})
@@ -68,8 +68,9 @@ let code31_mv = 1e3 * d31
 print fullscale_mv code0_mv code16_mv code31_mv
 
 * TRIP RUN
-let start = -(d16 + 15m) / rx
+let start = -(d16 + 50m) / rx
 alterparam shift = $&start
+alterparam span = 100m
 alterparam tzero = 100u
 alterparam tone = 101u
 alterparam tcode = 0.9u
