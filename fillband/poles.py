@@ -32,6 +32,9 @@ class Corner:
     def __init__(self):
         RUN.mkdir(parents=True, exist_ok=True)
         self.folder = RUN
+        # the start-up file that the sign-off tool gives its own runs
+        (RUN / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+        os.environ["SPICE_USERINIT_DIR"] = str(RUN)
         self.header = RUN / "header.spice"
         self.netlist = RUN / "cells.spice"
         self.header.write_text("\n".join([

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures
+name the run that showed them. All are schematic runs.
+
+Bias and calibration
+--------------------
+
+Full scale at ff_cold fell below code 0
+   With the beta-multiplier core at L = 2 um, its gm tracked a long device while the replica is
+   a 0.15 um device, so the crossing code at ff_cold fell below code 0 (block runs of bias_ref,
+   bias_dac and gm_sense with a stand-in replica). The core now runs at the replica's length and
+   current density (MN1 0.8/0.15, MN2 3.2/0.15), and the crossing moved inside the range.
+
+V_ref pumped by comparator kickback
+   A 29-unit V_ref string of about 67 kohm was pushed about 10 mV by a train of strobes, close to
+   an LSB (calib bench, trip run). The V_ref leg now takes five times the sense current into six
+   units (about 14 kohm, n = 30), so V_ref recovers from each kick as fast as the pin does. The
+   trip offset is now under 2 mV at every corner, against an LSB of 10 to 17 mV.
+
+Follower sink under 4.3 mA at ss_cold
+   With a sink ratio of 48 the follower sink gave 4.29 mA at ss_cold with isf at 90 uA, under the
+   4.3 mA that the plan needs (operating point of lna_amp with ideal bias). M6 now has 49 fingers.
+   isf itself comes from a VGS over res_high_po branch, so it does not fall at cold (95 uA at
+   ss_cold, 108 uA at ff_cold).
+
+Codes at the rail with the first external resistor
+   The first R_ext was chosen against a 60 um stand-in replica. The drawn replica is 75 um, so
+   gm_r·R_ext rose and the calibrated code sat at 0 or 1 at most corners (rf bench, whole sign-off
+   run on the first RF path). R_ext was re-centred from the calib bench's crossings to 3.48 kohm,
+   which puts the crossing at codes 12 to 25 over the four corners and 30 at ff, 85 C, 1.7 V.
+
+RF path
+-------
+
+Follower output resistance negative near 7 GHz
+   The follower driven from an inductive stage-2 load showed a negative output resistance near
+   7 GHz and K below 1, unless the stage-2 tank resonates in band. A 0.48 pF MIM at d3 fixes it.
+
+Stage-2 transformer did not damp its load
+   With no capacitance at x2 the stage-2 transformer feedback left the load undamped, and with
+   the coupling positive stage 2 nearly oscillated. The coupling is negative (Lsc wound x to s,
+   Ld wound vdd to d) and a 0.58 pF MIM sits at x2.
+
+Gate-coil damping through a poly resistor of 10 kohm
+   A res_high_po of 10 kohm in series with the CG gate coil removed the gate coil's effect and
+   cost most of stage 1's gain. The damping is tens to about 120 ohm of res_generic_po.
+
+Benches
+-------
+
+NF of 92 dB
+   The first rf run read NF as 92 dB because ngspice's ``inoise_spectrum`` is a density in
+   V/sqrt(Hz) and the NF code expects V^2/Hz. The rf bench now squares it.
+
+No Touchstone file from wrs2p
+   ngspice 45's ``wrs2p`` writes nothing unless the vector ``Rbase`` is set first; the
+   small-signal deck sets it to 50.
+
+A slow tail at the comparator that was the bench's own ramp
+   The calib bench's trip current ramp also ran during the full-scale run, which read as a slow
+   settling tail of the sense path (about 4 mV per microsecond). The ramp now runs only in the
+   trip run. At ss_cold the bias still needs about 2 us after the supply ramp to settle within
+   1 mV at the comparator, so the full-scale run holds each code for 2 us.
+
+A reference that never started read as unsettled
+   The start-up bench's settling check divided each run's drift by its own current, so a
+   reference that stayed off (pA) read as unsettled rather than as a ratio near 0. Drift is now
+   taken against the forced-on current.
