@@ -68,3 +68,17 @@ A reference that never started read as unsettled
    The start-up bench's settling check divided each run's drift by its own current, so a
    reference that stayed off (pA) read as unsettled rather than as a ratio near 0. Drift is now
    taken against the forced-on current.
+
+Open
+----
+
+Calibrated code spread over mismatch samples
+   Over the 8 mismatch samples of the rf bench the calibrated code spans 5 to 26 at tt and 0 to
+   23 at ff_cold (whole sign-off run on the first RF path, R_ext 3.48 kohm). The chop works:
+   in samples 1, 2 and 5 at tt the plain conversion gave 13, 7 and 21 and the averaged code 20,
+   12 and 26 (calibrate deck of each sample rerun with the code printed when chop rises). But a
+   common error that the chop does not cancel remains, as large as 15 codes in sample 3, where
+   both conversions gave 5. Its cause is not isolated yet. The suspects are gm_sense's
+   short-channel (L = 0.15 um) pfet and nfet mirrors, which carry the whole replica current
+   while the sensed difference is about a third of it. K, |delta|, ringdown and ring_tail still
+   hold in every sample.

@@ -1,19 +1,19 @@
 .subckt coils nin g1 s1 x1 s2 d1 g2c s3 x2 s4 d3 g4c vc vdd vss
-+ params: lgc1=1n lgc2=1n k1=-0.41 k2=-0.54
++ params: lgc1=1n lgc2=1n k1=-0.40 k2=-0.57
 * Each coil is a series L and R with Q = 8 at 4 GHz (R = pi * 1e9 * L), fixed over frequency.
 
 * STAGE 1 INPUT MATCH
-Lg1 nin g1_loss 4.76n
-Rg1 g1_loss g1 15
-Ls1 s1 s1_loss 0.78n
-Rs1 s1_loss vss 2.45
+Lg1 nin g1_loss 4.7n
+Rg1 g1_loss g1 14.8
+Ls1 s1 s1_loss 0.798n
+Rs1 s1_loss vss 2.51
 
 * STAGE 1 TRANSFORMER
 * Dot ends are x1 and vdd, so a negative k opposes the cascode current in the load and damps it.
-Lsc1 x1 sc1_loss 0.39n
-Rsc1 sc1_loss s2 1.23
-Ld1 vdd d1_loss 2.5n
-Rd1 d1_loss d1 7.85
+Lsc1 x1 sc1_loss 0.375n
+Rsc1 sc1_loss s2 1.18
+Ld1 vdd d1_loss 4.39n
+Rd1 d1_loss d1 13.8
 K1 Lsc1 Ld1 {k1}
 
 * STAGE 1 GATE COIL
@@ -21,14 +21,14 @@ Lgc1 g2c gc1_loss {lgc1}
 Rgc1 gc1_loss vc {3.14159e9*lgc1}
 
 * STAGE 2 DEGENERATION
-Ls3 s3 s3_loss 2.4n
-Rs3 s3_loss vss 7.54
+Ls3 s3 s3_loss 2.49n
+Rs3 s3_loss vss 7.83
 
 * STAGE 2 TRANSFORMER
 Lsc2 x2 sc2_loss 1.2n
 Rsc2 sc2_loss s4 3.77
-Ld2 vdd d2_loss 1.8n
-Rd2 d2_loss d3 5.65
+Ld2 vdd d2_loss 1.84n
+Rd2 d2_loss d3 5.79
 K2 Lsc2 Ld2 {k2}
 
 * STAGE 2 GATE COIL

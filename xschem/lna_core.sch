@@ -27,9 +27,9 @@ C {iopin.sym} -400 -30 0 0 {name=p20 lab=vdd}
 C {iopin.sym} -400 0 0 0 {name=p21 lab=vss}
 T {STAGE 1} 0 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=M1
-W=300
+W=240
 L=0.15
-nf=60
+nf=48
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -44,11 +44,11 @@ C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=x1}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=s1}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=vss}
-T {input device, 9 uA/um} 40 -560 0 0 0.2 0.2 {}
+T {input device, about 10 uA/um} 40 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M2
-W=200
+W=135
 L=0.15
-nf=40
+nf=27
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,19 +65,19 @@ C {lab_pin.sym} 20 -220 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=vss}
 T {stage-1 cascode} 40 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RD2
-W=2.0
-L=5.0
+W=2
+L=1.0
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l9 lab=g2c}
 C {lab_pin.sym} 0 30 0 1 {name=l10 lab=g2}
-T {About 120 ohm. Keeps the conductance at s2 positive to 20 GHz with the gate coil.} 40 -60 0 0 0.2 0.2 {}
+T {About 24 ohm. Keeps the conductance at s2 positive to 20 GHz with the gate coil.} 40 -60 0 0 0.2 0.2 {}
 T {STAGE 2} 500 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -500 0 0 {name=M3
-W=90
+W=125
 L=0.15
-nf=18
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,11 +92,11 @@ C {lab_pin.sym} 520 -530 0 1 {name=l11 lab=x2}
 C {lab_pin.sym} 480 -500 0 0 {name=l12 lab=g3}
 C {lab_pin.sym} 520 -470 0 1 {name=l13 lab=s3}
 C {lab_pin.sym} 520 -500 0 1 {name=l14 lab=vss}
-T {stage-2 input, 16 uA/um near its gm3 null} 540 -560 0 0 0.2 0.2 {}
+T {stage-2 input, about 15 uA/um} 540 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=M4
-W=60
+W=100
 L=0.15
-nf=12
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,25 +113,25 @@ C {lab_pin.sym} 520 -220 0 1 {name=l17 lab=s4}
 C {lab_pin.sym} 520 -250 0 1 {name=l18 lab=vss}
 T {stage-2 cascode} 540 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 0 0 0 {name=RD4
-W=2.0
-L=5.0
+W=2
+L=1.62
 model=res_generic_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 500 -30 0 1 {name=l19 lab=g4c}
 C {lab_pin.sym} 500 30 0 1 {name=l20 lab=g4}
-T {same for s4} 540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=CX2 model=cap_mim_m3_1 W=17.0 L=17.0 MF=1 spiceprefix=X}
+T {About 39 ohm, for the same reason at s4. 24 ohm lets it dip below zero near 19 GHz.} 540 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=CX2 model=cap_mim_m3_1 W=24.1 L=24.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 220 0 1 {name=l21 lab=x2}
 C {lab_pin.sym} 500 280 0 1 {name=l22 lab=vss}
 T {Lets the stage-2 transformer damp the load. With x2 left bare the tank keeps a Q near 10.} 540 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 500 0 0 {name=CD3 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 500 0 0 {name=CD3 model=cap_mim_m3_1 W=15.0 L=15.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 470 0 1 {name=l23 lab=d3}
 C {lab_pin.sym} 500 530 0 1 {name=l24 lab=vss}
 T {Holds the stage-2 tank in band. Without it the follower sees an inductive gate above 6 GHz and K falls below 1.} 540 440 0 0 0.2 0.2 {}
 T {M1 GATE BIAS} 1000 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=MB
-W=10
+W=8
 L=0.15
 nf=2
 mult=1
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1520 -530 0 1 {name=l37 lab=ib3}
 C {lab_pin.sym} 1480 -500 0 0 {name=l38 lab=ib3}
 C {lab_pin.sym} 1520 -470 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1520 -500 0 1 {name=l40 lab=vss}
-T {1/18 of M3} 1540 -560 0 0 0.2 0.2 {}
+T {1/25 of M3} 1540 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -250 0 0 {name=RF3
 W=1
 L=60.0
@@ -216,7 +216,7 @@ C {lab_pin.sym} 1480 250 0 0 {name=l48 lab=vss}
 T {CASCODE BIAS} 2000 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -500 0 0 {name=RVC
 W=1
-L=40
+L=40.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -267,9 +267,9 @@ C {lab_pin.sym} 2000 280 0 1 {name=l61 lab=vss}
 T {cascode bias bypass} 2040 190 0 0 0.2 0.2 {}
 T {REPLICA A} 2500 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -500 0 0 {name=MRA
-W=75
+W=60
 L=0.15
-nf=15
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -286,9 +286,9 @@ C {lab_pin.sym} 2520 -470 0 1 {name=l64 lab=sa}
 C {lab_pin.sym} 2520 -500 0 1 {name=l65 lab=vss}
 T {replica, M1/4} 2540 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -250 0 0 {name=MCA
-W=70
+W=45
 L=0.15
-nf=14
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -306,7 +306,7 @@ C {lab_pin.sym} 2520 -250 0 1 {name=l69 lab=vss}
 T {wider than M2/4 so xa sits at x1 with ra at 1 V} 2540 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 2500 0 0 0 {name=RRA
 W=4.9
-L=1.0
+L=1.023
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -315,9 +315,9 @@ C {lab_pin.sym} 2500 30 0 1 {name=l71 lab=vss}
 T {four times the DC resistance of Ls1} 2540 -60 0 0 0.2 0.2 {}
 T {REPLICA B} 3000 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -500 0 0 {name=MRB
-W=75
+W=60
 L=0.15
-nf=15
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -334,9 +334,9 @@ C {lab_pin.sym} 3020 -470 0 1 {name=l74 lab=sb}
 C {lab_pin.sym} 3020 -500 0 1 {name=l75 lab=vss}
 T {replica, M1/4} 3040 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -250 0 0 {name=MCB
-W=70
+W=45
 L=0.15
-nf=14
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -353,7 +353,7 @@ C {lab_pin.sym} 3020 -220 0 1 {name=l78 lab=xb}
 C {lab_pin.sym} 3020 -250 0 1 {name=l79 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 3000 0 0 0 {name=RRB
 W=4.9
-L=1.0
+L=1.023
 model=res_generic_po
 spiceprefix=X
 mult=1}
