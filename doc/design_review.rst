@@ -20,26 +20,31 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - Each stage's flat gain set by a res_high_po shunt carrying most of the load conductance makes
        S21 follow the poly spread squared once gm is pinned to R_ext, about 4.6 dB of spread.
      - high
-     - Gain level set by coil loss (Q = 8) and transformer feedback. No poly shunt across a load
-       (share 0%, see the README).
-     - Rows s21_4g_* and the goal s21_4g_spread_db at four corners (rf bench).
+     - Gain level set by coil loss (Q = 8) and transformer feedback. No poly shunt across a
+       gain-stage load (share 0%, see the README).
+     - Rows s21_4g_* and the goal s21_4g_spread_db at four corners (rf bench). The spread is
+       2.32 dB calibrated against 5.22 dB at code 16; the goal stays open.
    * - DR2
      - With gm following I^0.5 the full-scale swing at the comparator falls to 165 to 235 mV at
        ss_cold, and the code rails at ss_hot.
      - high
      - DAC spans (16 + code)/32. Difference current mirrored into R_ext to vss. Sense current
        derived so that n·ΔV does not fall at cold.
-     - Row cal_fullscale at four corners (calib bench); rf and chain print the code.
+     - Row cal_fullscale at four corners (calib bench, 372 to 451 mV); rf and chain print the
+       code (2 to 24 over the corners).
    * - DR3
      - The replica pair's own threshold mismatch is several LSB at 1/16 of M1.
      - high
      - Each replica is 1/4 of M1 and sar_cal averages a plain and a chopped conversion.
-     - Rows k_factor, delta and ringdown run 8 mismatch samples at each corner and print the code.
+     - Rows k_factor, delta and ringdown run 8 mismatch samples at each corner and print the
+       code. The chop works, but the code still spans 6 to 31 at tt over the samples from an
+       error that the chop does not cancel (doc/failures.rst, open).
    * - DR4
      - Comparator kickback on an unbypassed V_ref tap lands the code 5 to 19 LSB high.
      - high
      - V_ref carries a 2 pF MIM and settles before the first bit.
-     - calib bench prints trip_offset_mv with the transistor comparator; row power at tt.
+     - calib bench prints trip_offset_mv with the transistor comparator (under 1.2 mV at the
+       four corners, LSB 10 to 17 mV); row power at tt (19.1 mW).
    * - DR5
      - nfet DAC units pull current from the node that the diode Mb also pulls from, so VB falls to 0 V.
      - high
@@ -73,8 +78,8 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - low
      - Replica sources carry a resistor scaled to Ls1's DC resistance; the string is fed by a
        matched source and sink.
-     - Operating point comparison of M1 and replica current density in doc/failures.rst notes;
-       rf code against chain code at tt.
+     - Operating point of lna_amp with the replica gates at VB on the first RF pass (replica
+       current 1.4% under M1/4); rf and chain both calibrate to code 20 at tt.
    * - DR11
      - Two-tone transients over 80 ns make linearity 15 to 22 CPU minutes.
      - low
@@ -92,9 +97,10 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - A beta-multiplier current falls at ss_cold, so a sink mirrored from it drops below 4.3 mA.
      - medium
      - The follower bias current is derived from a VGS over res_high_po branch.
-     - Own row follower_sink at four corners.
+     - Own row follower_sink at four corners (4.59 mA least, at ss_hot and ss_cold).
    * - R3
      - At fast, 85 C and 1.7 V the sense voltages leave the pfet mirror's compliance.
      - medium
      - Sense current derived from VGS over res_high_po.
-     - Own row cal_fullscale_fast_hot (ff, 85 C, 1.7 V).
+     - Own row cal_fullscale_fast_hot (ff, 85 C, 1.7 V): 305 mV. The code there sits near
+       31, which is listed in doc/failures.rst.

@@ -78,3 +78,67 @@ The calibration runs on a 20 MHz clock. After `rst_n` rises, `sar_cal` raises `c
 one strobe of the comparator. A second conversion runs with `chop` high, which exchanges the two
 replica devices, and the two codes are averaged. `done` rises 46 periods after the reset and
 `cal_en` falls, which turns off the replica, the sense string and the comparator.
+
+## Results
+
+All figures below come from the schematic (xschem netlists with junction areas and estimated
+wire loads, coils lumped with Q = 8 at 4 GHz) in one whole sign-off run,
+`signoff run signoff/fillband.toml`, on the commit that added this table. S21, ripple, NF, S11,
+K and |delta| are after calibration by the RTL at the code shown.
+
+| Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Calibrated code | rf | 20 | 23 | 24 | 2 | |
+| S21 in band, least (dB) | rf | 14.00 | 13.29 | 13.53 | 15.01 | >= 10 |
+| Ripple (dB) | rf | 1.55 | 1.08 | 1.16 | 1.63 | <= 2.5 |
+| NF, greatest in band (dB) | rf | 3.81 | 4.73 | 3.65 | 2.91 | <= 5.5 |
+| S11, greatest in band (dB) | rf | -4.05 | -4.08 | -4.18 | -3.66 | <= -10 (stretch) |
+| K, least 0.05 to 20 GHz | rf | 221 | 297 | 302 | 183 | > 1 |
+| abs(delta), greatest | rf | 0.899 | 0.912 | 0.907 | 0.883 | < 1 |
+| Ring ratio after a kick | rf | 0.0009 | 0.0012 | 0.0011 | 0.0007 | <= 1 |
+| S21 at 4 GHz (dB) | rf | 15.39 | 14.31 | 14.62 | 16.64 | >= 10, spread <= 1.5 |
+| S21 at 4 GHz, code 16 (dB) | rf | 14.90 | 13.49 | 13.67 | 18.70 | printed |
+| Follower sink (mA) | rf | 4.91 | 4.59 | 4.59 | 5.53 | >= 4.3 |
+| IIP3 (dBm) | linearity | -11.25 | -10.50 | -11.17 | -14.47 | >= -12 |
+| Chain gain at 4 GHz (dB) | chain | 15.33 | 13.97 | 14.16 | 16.86 | >= 10 |
+| Power after calibration (mW) | chain | 19.12 | 18.28 | 15.95 | 18.62 | <= 20 at tt |
+| Start-up, iref over forced-on | startup | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
+| Full scale at the comparator (mV) | calib | 424 | 451 | 418 | 372 | >= 300 |
+| Comparator trip offset (mV) | calib | 0.64 | 0.20 | -0.01 | -1.19 | printed |
+
+The calibrated S21 at 4 GHz spreads 2.32 dB over the corners (1.5 dB allowed), against 5.22 dB
+with the code fixed at 16. IIP3 misses at ff_cold, where the code sits near the bottom of the
+range. Both stay open in `signoff/pending`. At fast, 85 C and 1.7 V the full scale is 305 mV
+(calib bench, own row `cal_fullscale_fast_hot`). Over the 8 mismatch samples the code spans 6 to
+31 at tt and 0 to 17 at ff_cold; `doc/failures.rst` has what is known of it.
+
+No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
+1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
+which holds abs(delta) under 1 at 50 MHz where both coupling capacitors are open.
+
+Output noise at 3.9 to 4.1 GHz at tt, code 20, by source (rf bench's noise deck rerun with
+per-device output, schematic):
+
+| Source | Share |
+|---|---|
+| 50 ohm source | 48.3% |
+| Lg1 coil loss | 14.8% |
+| M1 | 9.9% |
+| M4 | 6.5% |
+| M4 gate damping resistor | 4.8% |
+| M2 | 4.0% |
+| Ls1 coil loss | 1.7% |
+| M2 gate damping resistor | 1.5% |
+| Follower M5 | 1.4% |
+| the rest | 7.1% |
+
+`doc/poles.rst` and `doc/poles.png` (made by `make poles`) show pole converging in stage 1 from
+rational fits of its AC response: the CG gate coil pulls the second pole pair toward the first.
+The gate coils are 1 nH, so the effect is still small in this first cut.
+
+## Run time
+
+CPU time of each bench in a whole sign-off run, from the CI log (`fillband.bench_times`, each
+single-threaded run's wall time summed): rf 12.8 min (36 runs), linearity 3.0 min, calib
+2.3 min, startup 1.1 min, chain 1.0 min, the planted fault about 1 min. A whole run takes about
+3 minutes on 8 cores.
