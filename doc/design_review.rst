@@ -102,5 +102,5 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - At fast, 85 C and 1.7 V the sense voltages leave the pfet mirror's compliance.
      - medium
      - Sense current derived from VGS over res_high_po.
-     - Own row cal_fullscale_fast_hot (ff, 85 C, 1.7 V): 305 mV. The code there sits near
-       31, which is listed in doc/failures.rst.
+     - Own row cal_fullscale_fast_hot (ff, 85 C, 1.7 V): 305 mV. The code there reaches the
+       top, 31, which is listed in doc/failures.rst.

@@ -85,8 +85,8 @@ Calibrated code spread over mismatch samples
 
 Code spread across corners and IIP3 at ff_cold
    The corners calibrate to codes 2 (ff_cold) to 24 (ss_cold), so ff_cold sits near the bottom
-   of the DAC's range with gm still above its target, and fast devices at 85 C and 1.7 V sit
-   near 31. The calibrated S21 at 4 GHz then spreads 2.32 dB (1.5 dB allowed) and IIP3 at
+   of the DAC's range with gm still above its target, and fast devices at 85 C and 1.7 V reach
+   the top code, 31. The calibrated S21 at 4 GHz then spreads 2.32 dB (1.5 dB allowed) and IIP3 at
    ff_cold is -14.47 dBm (-12 dBm allowed), since stage 2's own diode follows the low code
    while the gain ahead of it is 1.3 dB above tt. R_ext (3.74 kohm) was chosen between the
    power at tt (19.1 mW at code 20) and the full scale at fast, 85 C, 1.7 V (305 mV), which
