@@ -133,8 +133,10 @@ per-device output, schematic):
 | the rest | 7.1% |
 
 `doc/poles.rst` and `doc/poles.png` (made by `make poles`) show pole converging in stage 1 from
-rational fits of its AC response: the CG gate coil pulls the second pole pair toward the first.
-The gate coils are 1 nH, so the effect is still small in this first cut.
+rational fits of its AC response. With the transformer coupled, the CG gate coil pulls the
+second pole pair from 6.87 to 6.52 GHz, toward the first at 4.6 to 4.8 GHz, and the negative
+coupling lowers that pair's Q from 3.75 to 1.66, which flattens the two peaks. The gate coils are
+1 nH, so the pull is still small in this first cut.
 
 ## Run time
 
