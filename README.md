@@ -141,6 +141,6 @@ coupling lowers that pair's Q from 3.75 to 1.66, which flattens the two peaks. T
 ## Run time
 
 CPU time of each bench in a whole sign-off run, from the CI log (`fillband.bench_times`, each
-single-threaded run's wall time summed): rf 12.8 min (36 runs), linearity 3.0 min, calib
-2.3 min, startup 1.1 min, chain 1.0 min, the planted fault about 1 min. A whole run takes about
-3 minutes on 8 cores.
+single-threaded run's wall time summed): rf 10.1 min (36 runs), linearity 2.7 min, calib
+2.1 min, startup 1.1 min, chain 1.0 min, and the planted fault 18 s of wall time. The whole
+sign-off run took 158 s on 8 cores.
