@@ -17,9 +17,9 @@ xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense
 rext rext vss {rext_nom*rext_scale}
 cboard rext vss 2p
 
-* Next-stage diodes of the core and the follower sink
-xmb vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=8.9 ps=13.3
-xm3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad=1.16 as=1.74 pd=8.9 ps=13.3
+* Next-stage diodes of the core and the follower sink, sized as Mb, Mb3 and M6's diode
+xmb vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 visf isf isf_diode 0
 xmsf isf_diode isf_diode vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 cra ra vss 20f
