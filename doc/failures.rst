@@ -30,6 +30,8 @@ Codes at the rail with the first external resistor
    gm_r·R_ext rose and the calibrated code sat at 0 or 1 at most corners (rf bench, whole sign-off
    run on the first RF path). R_ext was re-centred from the calib bench's crossings to 3.48 kohm,
    which puts the crossing at codes 12 to 25 over the four corners and 30 at ff, 85 C, 1.7 V.
+   Once the RF path was retuned with a 240 um M1, it was re-centred again to 3.74 kohm; the whole
+   sign-off run then calibrates the four corners to codes 2 to 24.
 
 RF path
 -------
