@@ -65,8 +65,8 @@ C {lab_pin.sym} 20 -220 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=vss}
 T {stage-1 cascode} 40 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RD2
-W=2
-L=1.0
+W=3.3
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -113,8 +113,8 @@ C {lab_pin.sym} 520 -220 0 1 {name=l17 lab=s4}
 C {lab_pin.sym} 520 -250 0 1 {name=l18 lab=vss}
 T {stage-2 cascode} 540 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 500 0 0 0 {name=RD4
-W=2
-L=1.62
+W=2.04
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -150,8 +150,8 @@ C {lab_pin.sym} 1020 -470 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1020 -500 0 1 {name=l28 lab=vss}
 T {1/30 of M1} 1040 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -250 0 0 {name=RF1
-W=1
-L=60.0
+W=1.41
+L=85.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -163,8 +163,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CF1 model=cap_mim_m3_1 W=30.0
 C {lab_pin.sym} 1000 -30 0 1 {name=l32 lab=vbf}
 C {lab_pin.sym} 1000 30 0 1 {name=l33 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 250 0 0 {name=RF2
-W=1
-L=60.0
+W=1.41
+L=85.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -192,8 +192,8 @@ C {lab_pin.sym} 1520 -470 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1520 -500 0 1 {name=l40 lab=vss}
 T {1/25 of M3} 1540 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -250 0 0 {name=RF3
-W=1
-L=60.0
+W=1.41
+L=85.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -205,8 +205,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CF2 model=cap_mim_m3_1 W=30.0
 C {lab_pin.sym} 1500 -30 0 1 {name=l44 lab=ibf}
 C {lab_pin.sym} 1500 30 0 1 {name=l45 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1500 250 0 0 {name=RF4
-W=1
-L=60.0
+W=1.41
+L=85.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1500 280 0 1 {name=l47 lab=g3}
 C {lab_pin.sym} 1480 250 0 0 {name=l48 lab=vss}
 T {CASCODE BIAS} 2000 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -500 0 0 {name=RVC
-W=1
-L=40.0
+W=1.41
+L=56.85
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -305,8 +305,8 @@ C {lab_pin.sym} 2520 -220 0 1 {name=l68 lab=xa}
 C {lab_pin.sym} 2520 -250 0 1 {name=l69 lab=vss}
 T {wider than M2/4 so xa sits at x1 with ra at 1 V} 2540 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_po.sym} 2500 0 0 0 {name=RRA
-W=4.9
-L=1.023
+W=7.9
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
@@ -352,8 +352,8 @@ C {lab_pin.sym} 2980 -250 0 0 {name=l77 lab=vc}
 C {lab_pin.sym} 3020 -220 0 1 {name=l78 lab=xb}
 C {lab_pin.sym} 3020 -250 0 1 {name=l79 lab=vss}
 C {sky130_fd_pr/res_generic_po.sym} 3000 0 0 0 {name=RRB
-W=4.9
-L=1.023
+W=7.9
+L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
