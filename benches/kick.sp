@@ -10,6 +10,6 @@ rload rf_out 0 50
 
 .control
 save v(rf_out)
-tran 2p 10n 0 2p
+tran 2p 12n 0 2p
 write {{RAW}} v(rf_out)
 .endc

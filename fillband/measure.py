@@ -92,38 +92,64 @@ def uniform(time, values, step=None):
     return grid, np.interp(grid, time, values)
 
 
-def highpass(time, values, corner_hz):
-    """High-pass by FFT on an even grid, with a raised-cosine edge from half the corner up to it to
-    avoid Gibbs ripple. The record less its linear trend is mirrored first, so that the FFT sees no
-    jump where it wraps around."""
-    values = signal.detrend(values)
-    mirrored = np.concatenate([values, values[::-1]])
-    spectrum = np.fft.rfft(mirrored)
-    share = np.clip(2 * np.fft.rfftfreq(len(mirrored), time[1] - time[0]) / corner_hz - 1, 0, 1)
-    spectrum *= 0.5 - 0.5 * np.cos(np.pi * share)
-    return np.fft.irfft(spectrum, len(mirrored))[:len(values)]
+def highpass(time, values, corner_hz, order=4):
+    """Zero-phase Butterworth high-pass on an even grid. The record is padded by its odd extension at
+    both ends, so that neither end carries a step or a kink into the band above the corner."""
+    sections = signal.butter(order, corner_hz, btype="highpass", fs=1 / (time[1] - time[0]), output="sos")
+    return signal.sosfiltfilt(sections, values, padtype="odd", padlen=min(len(values) - 1, 3 * len(values) // 4))
 
 
-def ringing(time, values, kick_end, window, corner_hz=1e9, tail_share=0.1):
+def ringing(time, values, kick_end, window, corner_hz=1e9, tail_share=0.1, guard=None):
     """(ring_ratio, tail_ratio) of the ringing after a kick.
 
     ring_ratio is the peak of the ringing above corner_hz in the later half of the window over the
     peak in the earlier half. tail_ratio is the peak in the last tail_share of the window over the
     peak of the earlier half, so a steady oscillation, which gives a ratio near 1, still fails a small
-    bound on the tail.
+    bound on the tail. The record must run a guard (two periods of the corner by default) past the
+    window. The filter's end transient falls there, and is left out of both figures.
     """
+    guard = 2 / corner_hz if guard is None else guard
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time[-1] < kick_end + window * (1 - 1e-6):
-        raise MeasureError("the run ends before the window does")
-    inside = (time >= kick_end) & (time <= kick_end + window)
+    end = kick_end + window
+    if time[-1] < (end + guard) * (1 - 1e-6):
+        raise MeasureError("the run ends before the window and its guard do")
+    inside = (time >= kick_end) & (time <= end + guard)
     grid, even = uniform(time[inside], values[inside], window / 20000)
     ring = np.abs(highpass(grid, even, corner_hz))
     half = grid < kick_end + window / 2
+    later = ~half & (grid <= end)
     first = np.max(ring[half])
     if first <= 0:
         raise MeasureError("no ringing after the kick: the kick did not reach the node")
-    tail = grid >= kick_end + window * (1 - tail_share)
-    return float(np.max(ring[~half]) / first), float(np.max(ring[tail]) / first)
+    tail = later & (grid >= kick_end + window * (1 - tail_share))
+    return float(np.max(ring[later]) / first), float(np.max(ring[tail]) / first)
+
+
+def phase_margin(freq, loop_gain):
+    """(low-frequency gain in dB, crossover in Hz, phase margin in degrees) of a loop gain T(f).
+
+    T is taken with the sign that makes negative feedback positive at low frequency. The margin is
+    180 degrees plus the unwrapped phase of T where |T| first falls through 1.
+    """
+    freq, loop_gain = np.asarray(freq, dtype=float), np.asarray(loop_gain, dtype=complex)
+    if len(freq) < 3 or len(freq) != len(loop_gain) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("a loop gain needs three or more points at rising frequencies")
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    if loop_gain[0].real <= 0:
+        raise MeasureError("the loop is not negative feedback at the lowest frequency")
+    magnitude_db = db20(loop_gain)
+    if magnitude_db[0] <= 0:
+        raise MeasureError("the loop gain is under 1 at the lowest frequency")
+    below = np.nonzero(magnitude_db <= 0)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls through 1 in the sweep")
+    after = below[0]
+    share = magnitude_db[after - 1] / (magnitude_db[after - 1] - magnitude_db[after])
+    log_crossover = np.log10(freq[after - 1]) + share * (np.log10(freq[after]) - np.log10(freq[after - 1]))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    crossover_phase = phase[after - 1] + share * (phase[after] - phase[after - 1])
+    return float(magnitude_db[0]), float(10 ** log_crossover), float(180 + crossover_phase)
 
 
 # TONES AND INTERCEPTS

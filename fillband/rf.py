@@ -28,7 +28,8 @@ def noise(corner, code):
 
 def ringdown(corner, code):
     """A charge kick at the common-gate sources and the follower gate: each is held 50 mV off its
-    operating point by .ic and released at the start of the run."""
+    operating point by .ic and released at the start of the run. The run goes 2 ns past the 10 ns
+    window, as a guard for the high-pass filter's end."""
     text = spice.run(corner, "kick_op", spice.template("kick_op.sp", **calibration.held(code), **NODES, DEVICE_SINK=SINK))
     *levels, sink_ma = spice.values(text, "v_s2", "v_s4", "v_follower", "sink_ma")
     spice.run(corner, "kick", spice.template("kick.sp", **calibration.held(code), **NODES, RAW="kick.raw",

@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy import optimize
 
 from fillband import measure
 
@@ -112,6 +113,43 @@ def test_rollett_potentially_unstable_amplifier():
     assert k < 1
 
 
+# LOOP GAIN AND PHASE MARGIN
+
+def two_pole_loop(freq, gain, first_hz, second_hz):
+    s = 2j * np.pi * np.asarray(freq)
+    return gain / ((1 + s / (2 * np.pi * first_hz)) * (1 + s / (2 * np.pi * second_hz)))
+
+
+def test_phase_margin_of_known_two_pole_loop():
+    freq = np.logspace(2, 10, 1601)
+    gain, first, second = 1000.0, 10e3, 20e6
+    crossover = optimize.brentq(lambda f: abs(two_pole_loop(f, gain, first, second)) - 1, 1e5, 1e9)
+    want = 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second))
+    low_db, found, margin = measure.phase_margin(freq, two_pole_loop(freq, gain, first, second))
+    assert low_db == pytest.approx(60, abs=0.01)
+    assert found == pytest.approx(crossover, rel=0.01)
+    assert margin == pytest.approx(want, abs=0.5)
+
+
+def test_phase_margin_of_single_pole_loop():
+    freq = np.logspace(2, 10, 801)
+    _, crossover, margin = measure.phase_margin(freq, two_pole_loop(freq, 100.0, 1e5, 1e15))
+    assert crossover == pytest.approx(1e7, rel=0.01)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(100)), abs=0.1)
+
+
+def test_positive_feedback_and_missing_crossover_are_refused():
+    freq = np.logspace(2, 10, 801)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, -two_pole_loop(freq, 1000.0, 1e4, 2e7))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq[:200], two_pole_loop(freq[:200], 1000.0, 1e4, 2e7))
+    garbled = two_pole_loop(freq, 1000.0, 1e4, 2e7)
+    garbled[300] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, garbled)
+
+
 # RINGDOWN
 
 def ring(time, tau, start=1e-9, freq=9e9, drift=0.0):
@@ -120,14 +158,14 @@ def ring(time, tau, start=1e-9, freq=9e9, drift=0.0):
 
 
 def test_ring_ratio_of_decaying_ringing():
-    time = np.linspace(0, 21e-9, 60001)
+    time = np.linspace(0, 23e-9, 66001)
     ratio, tail = measure.ringing(time, ring(time, 2e-9, drift=0.3), 1e-9, 20e-9)
     assert ratio == pytest.approx(np.exp(-10e-9 / 2e-9), rel=0.1)
     assert tail < 1e-3
 
 
 def test_steady_oscillation_fails_the_tail_bound():
-    time = np.linspace(0, 21e-9, 60001)
+    time = np.linspace(0, 23e-9, 66001)
     grow = np.clip((time - 1e-9) / 0.5e-9, 0, 1)
     steady = grow * np.sin(2 * np.pi * 12e9 * time)
     ratio, tail = measure.ringing(time, steady, 1e-9, 20e-9)
@@ -135,14 +173,31 @@ def test_steady_oscillation_fails_the_tail_bound():
     assert tail > 0.5
 
 
-def test_growing_ringing_gives_ratio_above_one():
+def test_growing_ringing_gives_its_known_ratio():
+    time = np.linspace(0, 23e-9, 66001)
+    ratio, tail = measure.ringing(time, ring(time, -20e-9), 1e-9, 20e-9)
+    assert ratio == pytest.approx(np.exp(10e-9 / 20e-9), rel=0.05)
+    assert tail > 1
+
+
+def test_fast_decay_under_slow_settling_is_not_read_at_the_window_edge():
+    # The slow settling of a bias node carries a far larger step than the ringing left at the window's end
+    time = np.linspace(0, 23e-9, 66001)
+    after = np.clip(time - 1e-9, 0, None)
+    settling = np.where(time >= 1e-9, np.exp(-after / 6e-9), 0)
+    ratio, tail = measure.ringing(time, ring(time, 1.5e-9, freq=6e9) + settling, 1e-9, 20e-9)
+    assert ratio == pytest.approx(np.exp(-10e-9 / 1.5e-9), rel=0.05)
+    assert tail < ratio / 10
+
+
+def test_window_without_its_guard_is_refused():
     time = np.linspace(0, 21e-9, 60001)
-    ratio, _ = measure.ringing(time, ring(time, -20e-9), 1e-9, 20e-9)
-    assert ratio > 1.2
+    with pytest.raises(measure.MeasureError):
+        measure.ringing(time, ring(time, 2e-9), 1e-9, 20e-9)
 
 
 def test_slow_settling_below_corner_is_not_ringing():
-    time = np.linspace(0, 21e-9, 60001)
+    time = np.linspace(0, 23e-9, 66001)
     slow = ring(time, 2e-9) + 0.5 * np.sin(2 * np.pi * 0.2e9 * time)
     ratio, _ = measure.ringing(time, slow, 1e-9, 20e-9)
     assert ratio < 0.05
