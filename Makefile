@@ -3,7 +3,7 @@ CELLS := lna_core sf_buffer bias_ref bias_dac gm_sense comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fillband.toml
 
-.PHONY: all deps netlists rtl chain test signoff poles clean
+.PHONY: all deps netlists rtl chain test signoff poles crossings clean
 
 all: netlists rtl
 
@@ -41,6 +41,10 @@ signoff: deps all
 # Pole-converging figure of stage 1
 poles: deps all
 	$(PYTHON) -m fillband.poles
+
+# Shortest benches at the crossings outside the four corners, recorded in doc/crossings.rst
+crossings: deps all
+	$(PYTHON) -m fillband.crossings
 
 clean:
 	rm -rf build
