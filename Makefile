@@ -3,7 +3,7 @@ CELLS := lna_core sf_buffer bias_ref bias_dac gm_sense comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fillband.toml
 
-.PHONY: all deps netlists rtl chain test signoff poles clean
+.PHONY: all deps netlists rtl layout layout-png chain test signoff poles clean
 
 all: netlists rtl
 
@@ -27,6 +27,15 @@ rtl: build/rtl/sar_cal.vvp
 build/rtl/sar_cal.vvp: rtl/sar_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/lna_core.gds
+build/layout/lna_core.gds: layout/lna_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || (tail -20 build/layout/lna_core.log; exit 1)
+	test -s $@
 
 # MAIN JOB: the whole circuit at typical
 chain: deps all
