@@ -190,13 +190,16 @@ for {set k 0} {$k < $replica_units} {incr k} {
 }
 set pattern [concat D $left [lreverse $left] D]
 
-# Tracks over the row, bottom to top: s1 x1 sa xa sb xb.
+# Tracks over the row, bottom to top. M1's source and drain are kept apart to avoid
+# adding their coupling to its drain-source capacitance.
 set row_pitch [expr {$finger / 6.0}]
-proc row_track {k} {
-    global row_pitch
+array set row_order {s1 0 sa 1 xa 2 sb 3 xb 4 x1 5}
+proc row_track {net} {
+    global row_pitch row_order
+    set k $row_order($net)
     return [list [expr {0.44 + $k * $row_pitch + 0.1}] [expr {0.44 + ($k + 1) * $row_pitch - 0.1}]]
 }
-array set row_source {M 0 A 2 B 4}
+array set row_nets {M {s1 x1} A {sa xa} B {sb xb}}
 array set row_gate {M 0 A 1 B 2}
 
 set x 0.6
@@ -208,7 +211,7 @@ foreach unit $pattern {
         rect m1 [expr {$x0 - 0.45}] -1.3 $x1 [expr {$finger + 1.0}]
     } else {
         for {set k 0} {$k <= $unit_nf} {incr k} {
-            lassign [row_track [expr {$row_source($unit) + $k % 2}]] t0 t1
+            lassign [row_track [lindex $row_nets($unit) [expr {$k % 2}]]] t0 t1
             strip_via [strip_x $name $k] $t0 $t1
         }
         set gate [expr {$finger + 1.4 + 0.8 * $row_gate($unit)}]
@@ -220,8 +223,8 @@ foreach unit $pattern {
 }
 set row_x0 [dict get $dev(u2[lindex $pattern 1]) x]
 set row_x1 [expr {$x - $unit_gap - 0.45}]
-foreach k {0 1 2 3 4 5} {
-    lassign [row_track $k] t0 t1
+foreach net [array names row_order] {
+    lassign [row_track $net] t0 t1
     rect m2 [expr {$row_x0 - 0.3}] $t0 [expr {$row_x1 + 0.3}] $t1
 }
 foreach k {0 1 2} {
@@ -270,16 +273,16 @@ foreach net $bus_order {
 set passive_y [expr {$channel_y + $bus_pitch * [llength $bus_order] + 1.5}]
 
 # DEVICE STUBS
-lassign [row_track 3] t0 t1
+lassign [row_track xa] t0 t1
 via via2 [expr {$row_x1 - 0.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
 up xa [expr {$row_x1 - 0.5}] [expr {($t0 + $t1) / 2}]
-lassign [row_track 5] t0 t1
+lassign [row_track xb] t0 t1
 via via2 [expr {$row_x1 - 1.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
 up xb [expr {$row_x1 - 1.5}] [expr {($t0 + $t1) / 2}]
-lassign [row_track 2] t0 t1
+lassign [row_track sa] t0 t1
 via via2 [expr {$row_x1 - 2.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
 up sa [expr {$row_x1 - 2.5}] [expr {($t0 + $t1) / 2}]
-lassign [row_track 4] t0 t1
+lassign [row_track sb] t0 t1
 via via2 [expr {$row_x1 - 3.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
 up sb [expr {$row_x1 - 3.5}] [expr {($t0 + $t1) / 2}]
 set g1_y [expr {$finger + 1.65}]
@@ -411,8 +414,8 @@ foreach net $bus_order {
 }
 
 # PORTS
-foreach {name k} {s1 0 x1 1} {
-    lassign [row_track $k] t0 t1
+foreach name {s1 x1} {
+    lassign [row_track $name] t0 t1
     pin $name m2 [expr {$row_x0 + 1.0}] [expr {($t0 + $t1) / 2}]
 }
 foreach {name k} {g1 0 vbp 1 vbm 2} {
