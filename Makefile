@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CELLS := lna_core sf_buffer bias_ref bias_dac gm_sense comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fillband.toml
@@ -36,6 +37,11 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	rm -f $@
 	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || (tail -20 build/layout/lna_core.log; exit 1)
 	test -s $@
+
+# The picture is named after layout/plot.py, which draws it.
+layout-png: doc/layout_plot.png
+doc/layout_plot.png: build/layout/lna_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # MAIN JOB: the whole circuit at typical
 chain: deps all

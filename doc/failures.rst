@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while building the first cut, with its cause and the fix. Figures
-name the run that showed them. All are schematic runs.
+name the run that showed them. All are schematic runs unless the entry says otherwise.
 
 Bias and calibration
 --------------------
@@ -70,6 +70,20 @@ A reference that never started read as unsettled
    The start-up bench's settling check divided each run's drift by its own current, so a
    reference that stayed off (pA) read as unsettled rather than as a ratio near 0. Drift is now
    taken against the forced-on current.
+
+Layout
+------
+
+Ripple and noise rose with the drawn core
+   With lna_core extracted (capacitance only) the rf bench at tt gave a ripple of 2.13 dB and an
+   NF of 4.32 dB, against 1.55 and 3.81 dB on the schematic, at code 19. Most of it is M1's own
+   drawn capacitance: the 24 units of the matched row carry 50 fF from drain to source (strips
+   and tracks) and 6.5 fF from drain to gate. Moving M1's drain track to the top of the row cut
+   the drain-source part to 42 fF but raised the drain-gate part to 11 fF near the gate tracks,
+   and the ripple rose to 2.38 dB (2.70 dB in the worst of 8 mismatch samples). With the drain at
+   the bottom and the source above the replicas the figures fell back only to 2.16 and 4.35 dB.
+   The first order (s1 and x1 on the two lowest tracks) was kept. The ripple row still holds at
+   tt (limit 2.5 dB), with at most 2.42 dB over the 8 samples.
 
 Open
 ----

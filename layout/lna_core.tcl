@@ -190,10 +190,10 @@ for {set k 0} {$k < $replica_units} {incr k} {
 }
 set pattern [concat D $left [lreverse $left] D]
 
-# Tracks over the row, bottom to top. M1's source and drain are kept apart to avoid
-# adding their coupling to its drain-source capacitance.
+# Tracks over the row, bottom to top. M1's drain sits low, away from the gate tracks, because
+# drain-gate coupling there cost more ripple and noise than drain-source coupling saves.
 set row_pitch [expr {$finger / 6.0}]
-array set row_order {s1 0 sa 1 xa 2 sb 3 xb 4 x1 5}
+array set row_order {s1 0 x1 1 sa 2 xa 3 sb 4 xb 5}
 proc row_track {net} {
     global row_pitch row_order
     set k $row_order($net)

@@ -138,6 +138,43 @@ second pole pair from 6.87 to 6.52 GHz, toward the first at 4.6 to 4.8 GHz, and 
 coupling lowers that pair's Q from 3.75 to 1.66, which flattens the two peaks. The gate coils are
 1 nH, so the pull is still small in this first cut.
 
+## Layout
+
+The core, lna_core, is drawn in Magic by `layout/lna_core.tcl` (`make layout` writes
+`build/layout/lna_core.gds`, and `make layout-png` draws `doc/layout_plot.png` with
+`layout/plot.py`). Every device comes from the kit's generators, and every size is a variable at
+the top of the script. M1 and the two replicas share one row of 2-finger units with a dummy at
+each end. Each half of the row holds half of every device and the right half mirrors the left,
+so the three devices share one centroid. Transistors and the small poly resistors sit on one
+line over a substrate tap strip. The high-resistance poly resistors and the MIMs sit above them,
+and a channel of metal 2 buses between the two joins them. Devices reach the buses in metal 3 and
+passives in metal 4. CVC (80 um square) is drawn as 3 x 3 units of 26.67 um, since the kit's
+generator stops at 30 um. Every other size is the schematic's.
+
+`signoff run signoff/lna_core.toml` checks DRC (KLayout and Magic), LVS, extraction, one row on
+the core alone and a planted layout fault. The row is replica A's gm at 100 uA into vb through
+Mb, with both gates on vb and the drains held at 1.1 V (`benches/core_replica.sp`, extracted).
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Replica gm (mS) | 7.64 | 6.73 | 11.39 | >= 6.0 |
+| Replica current (mA) | 0.64 | 0.60 | 0.94 | printed |
+
+The core measures 26,561 um2 with 1,358 fF of extracted wiring capacitance, of which 605 fF lie
+between vc and vss around the CVC array. In `signoff/fillband.toml` the core is simulated
+extracted (capacitance only). The rf bench at tt (`signoff sim signoff/fillband.toml rf --corner
+tt`) then gives the figures below. `doc/failures.rst` gives the cause of the higher ripple and
+NF. The results table above is still the schematic's.
+
+| Figure (rf bench, tt) | Core extracted | Schematic |
+|---|---|---|
+| Calibrated code | 19 | 20 |
+| S21 in band, least (dB) | 13.73 | 14.00 |
+| Ripple (dB) | 2.13 | 1.55 |
+| NF, greatest in band (dB) | 4.32 | 3.81 |
+| S21 at 4 GHz (dB) | 15.53 | 15.39 |
+| K, least | 169 | 221 |
+
 ## Run time
 
 CPU time of each bench in a whole sign-off run, from the CI log (`fillband.bench_times`, each
