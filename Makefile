@@ -38,9 +38,9 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1 || (tail -20 build/layout/lna_core.log; exit 1)
 	test -s $@
 
-# The picture is named after layout/plot.py, which draws it.
-layout-png: doc/layout_plot.png
-doc/layout_plot.png: build/layout/lna_core.gds layout/plot.py
+# Picture of the drawn core, made by layout/plot.py
+layout-png: doc/layout.png
+doc/layout.png: build/layout/lna_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # MAIN JOB: the whole circuit at typical

@@ -141,7 +141,7 @@ coupling lowers that pair's Q from 3.75 to 1.66, which flattens the two peaks. T
 ## Layout
 
 The core, lna_core, is drawn in Magic by `layout/lna_core.tcl` (`make layout` writes
-`build/layout/lna_core.gds`, and `make layout-png` draws `doc/layout_plot.png` with
+`build/layout/lna_core.gds`, and `make layout-png` draws `doc/layout.png` with
 `layout/plot.py`). Every device comes from the kit's generators, and every size is a variable at
 the top of the script. M1 and the two replicas share one row of 2-finger units with a dummy at
 each end. Each half of the row holds half of every device and the right half mirrors the left,
