@@ -2,7 +2,7 @@
 
 * EXTERNAL RESISTOR
 * Nominal value of the 1% part at the rext pin; each corner scales it by rext_scale.
-.param rext_nom = 3.74k
+.param rext_nom = 1.87k
 
 * CALIBRATION LOGIC
 * sar_cal runs in Icarus through d_cosim. The bridges meet only the kit buffers inside

@@ -7,13 +7,23 @@ BITS = 5
 
 def run(corner):
     """The code that sar_cal finds at this corner and sample."""
+    return conversions(corner)[0]
+
+
+def conversions(corner):
+    """The code that sar_cal finds, with the result of its plain and its chopped conversion."""
     text = spice.run(corner, "calibrate", spice.template("calibrate.sp", VVP=spice.ROOT / "build/rtl/sar_cal.vvp"))
-    done, code = spice.values(text, "done_level", "code")
+    done, code, plain, chopped = spice.values(text, "done_level", "code", "code_plain", "code_chopped")
     if done < 0.5:
         raise spice.SimulationError("the calibration never raised done")
-    if code != int(code) or not 0 <= code < 2 ** BITS:
-        raise spice.SimulationError(f"the code read back is {code}, not a 5-bit number")
-    return int(code)
+    for name, value in (("code", code), ("plain conversion", plain), ("chopped conversion", chopped)):
+        if value != int(value) or not 0 <= value < 2 ** BITS:
+            raise spice.SimulationError(f"the {name} read back is {value}, not a 5-bit number")
+    code, plain, chopped = int(code), int(plain), int(chopped)
+    # sar_cal averages the two passes, rounding up
+    if code != (plain + chopped + 1) // 2:
+        raise spice.SimulationError(f"code {code} is not the average of the conversions {plain} and {chopped}")
+    return code, plain, chopped
 
 
 def held(code):

@@ -39,7 +39,7 @@ def ringdown(corner, code):
 
 
 def figures(corner):
-    code = calibration.run(corner)
+    code, plain, chopped = calibration.conversions(corner)
     freq, s = s_parameters(corner, code, "sp")
     s21_db = measure.db20(s[:, 1, 0])
     k, delta = measure.rollett(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
@@ -48,6 +48,8 @@ def figures(corner):
     ring_ratio, ring_tail, sink_ma = ringdown(corner, code)
     return {
         "code": code,
+        "code_plain": plain,
+        "code_chopped": chopped,
         "s21_min_db": measure.band_min(freq, s21_db, LOW, HIGH),
         "ripple_db": measure.ripple(freq, s21_db, LOW, HIGH),
         "nf_max_db": measure.band_max(noise_freq, nf_db, LOW, HIGH),

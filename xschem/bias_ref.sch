@@ -49,9 +49,9 @@ C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=vdd}
 T {L=1 keeps the mirror out of short-channel range;} -60 -590 0 0 0.2 0.2 {}
 T {at ss, -20 C, 1.7 V vp still sits 0.5 V above vss} -60 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MN1
-W=0.8
-L=0.15
-nf=1
+W=10
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,9 +67,9 @@ C {lab_pin.sym} 20 -330 0 1 {name=l10 lab=vn}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MN2
-W=3.2
-L=0.15
-nf=4
+W=80
+L=0.5
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {lab_pin.sym} 180 -300 0 0 {name=l13 lab=vn}
 C {lab_pin.sym} 220 -330 0 1 {name=l14 lab=vp}
 C {lab_pin.sym} 220 -270 0 1 {name=l15 lab=nr}
 C {lab_pin.sym} 220 -300 0 1 {name=l16 lab=vss}
-T {1:4 pair at the replica's length and current density, so the replica's gm tracks 1/RB} -60 -380 0 0 0.2 0.2 {}
+T {1:8 pair near weak inversion with 5 and 40 um2 of gate, so its offset moves the DAC current by a few percent} -60 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 -150 0 0 {name=RB
 W=1
 L=25.05
