@@ -3,13 +3,13 @@
 * with calibration enabled, as during the search.
 vsupply vdd 0 {vdd}
 vss vss 0 0
-xref idac isf isense vdd vss d dr bias_ref_open
+xref idac isf isense ib3 vdd vss d dr bias_ref_open
 vidac idac iin 0
 xdac iin code4 code3 code2 code1 code0 vb ib3 vdd vss bias_dac
 xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense
 xmb vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmb3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmsf isf isf vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsf isf isf vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=6.58 ps=13.16
 rext rext vss {rext_nom*rext_scale}
 cboard rext vss 2p
 vcode4 code4 vss {vdd}

@@ -10,18 +10,18 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vss vss 0 0
 
 * REFERENCE AND ITS LOADS
-xref idac isf isense vdd vss bias_ref
+xref idac isf isense ib3 vdd vss bias_ref
 vidac idac iin 0
 xdac iin code4 code3 code2 code1 code0 vb ib3 vdd vss bias_dac
 xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense
 rext rext vss {rext_nom*rext_scale}
 cboard rext vss 2p
 
-* Next-stage diodes of the core and the follower sink, sized as Mb, Mb3 and M6's diode
+* Next-stage diodes of the core and the follower sink, sized as Mb, Mb3 and MD6
 xmb vb vb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm3 ib3 ib3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 visf isf isf_diode 0
-xmsf isf_diode isf_diode vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xmsf isf_diode isf_diode vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=6.58 ps=13.16
 cra ra vss 20f
 crb rb vss 20f
 cvbp vbp vss 100f

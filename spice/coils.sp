@@ -1,5 +1,5 @@
 .subckt coils nin g1 s1 x1 s2 d1 g2c s3 x2 s4 d3 g4c vc vdd vss
-+ params: lgc1=1n lgc2=1n k1=-0.40 k2=-0.57
++ params: lgc1=2n lgc2=2n k1=-0.40 k2=-0.57
 * Each coil is a series L and R with Q = 8 at 4 GHz (R = pi * 1e9 * L), fixed over frequency.
 
 * STAGE 1 INPUT MATCH
@@ -21,8 +21,8 @@ Lgc1 g2c gc1_loss {lgc1}
 Rgc1 gc1_loss vc {3.14159e9*lgc1}
 
 * STAGE 2 DEGENERATION
-Ls3 s3 s3_loss 2.49n
-Rs3 s3_loss vss 7.83
+Ls3 s3 s3_loss 3.2n
+Rs3 s3_loss vss 10.05
 
 * STAGE 2 TRANSFORMER
 Lsc2 x2 sc2_loss 1.2n

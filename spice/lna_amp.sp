@@ -1,5 +1,5 @@
 .subckt lna_amp rf_in rf_out vb ib3 isf vbp vbm ra rb vdd vss
-+ params: lgc1=1n lgc2=1n k1=-0.40 k2=-0.57
++ params: lgc1=2n lgc2=2n k1=-0.40 k2=-0.57
 
 * INPUT COUPLING
 xcin rf_in nin sky130_fd_pr__cap_mim_m3_1 W=60 L=60   $ 7.2 pF

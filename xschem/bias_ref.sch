@@ -4,13 +4,29 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
-C {opin.sym} -400 -520 0 0 {name=p3 lab=idac}
-C {opin.sym} -400 -490 0 0 {name=p4 lab=isf}
-C {opin.sym} -400 -460 0 0 {name=p5 lab=isense}
-T {BETA MULTIPLIER} 0 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP1
+C {iopin.sym} -600 -800 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -770 0 0 {name=p2 lab=vss}
+C {opin.sym} -600 -740 0 0 {name=p3 lab=idac}
+C {opin.sym} -600 -710 0 0 {name=p4 lab=isf}
+C {opin.sym} -600 -680 0 0 {name=p5 lab=isense}
+C {opin.sym} -600 -650 0 0 {name=p6 lab=ifloor}
+T {BETA MULTIPLIER} -60 -480 0 0 0.4 0.4 {}
+T {1:4 pair at the replica's length and current density, so gm tracks 1/RB} -60 220 0 0 0.2 0.2 {}
+T {START-UP} 360 -480 0 0 0.4 0.4 {}
+T {weak pull-up} 440 -340 0 0 0.2 0.2 {}
+T {MS3 pulls vn up from vp only while su is high} 360 80 0 0 0.2 0.2 {}
+T {COPIES} 760 -480 0 0 0.4 0.4 {}
+T {MV is dense so its VGS rises at hot and at ss;} 760 80 0 0 0.2 0.2 {}
+T {four times the gate area of 0.42/0.18 for matching} 760 100 0 0 0.2 0.2 {}
+T {VGS OVER R} 1160 -480 0 0 0.4 0.4 {}
+T {OTA tail} 1740 110 0 0 0.2 0.2 {}
+T {CC with RZ near 1/gm of MPR keeps the loop's phase margin over 45 degrees} 1480 220 0 0 0.2 0.2 {}
+T {OUTPUTS} 1960 -480 0 0 0.4 0.4 {}
+T {isf = 8.6 x MPR, 165 uA at tt} 2040 -380 0 0 0.2 0.2 {}
+T {isense = MPR / 2} 2240 -360 0 0 0.2 0.2 {}
+T {stage 2's floor current into ib3,} 2440 -380 0 0 0.2 0.2 {}
+T {about half of M3 at tt, which no code moves} 2440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP1
 W=16
 L=1
 nf=4
@@ -24,11 +40,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -500 0 0 {name=l1 lab=vp}
-C {lab_pin.sym} 20 -530 0 1 {name=l2 lab=vdd}
-C {lab_pin.sym} 20 -470 0 1 {name=l3 lab=vn}
-C {lab_pin.sym} 20 -500 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP2
 W=16
 L=1
 nf=4
@@ -42,13 +54,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -500 0 0 {name=l5 lab=vp}
-C {lab_pin.sym} 220 -530 0 1 {name=l6 lab=vdd}
-C {lab_pin.sym} 220 -470 0 1 {name=l7 lab=vp}
-C {lab_pin.sym} 220 -500 0 1 {name=l8 lab=vdd}
-T {L=1 keeps the mirror out of short-channel range;} -60 -590 0 0 0.2 0.2 {}
-T {at ss, -20 C, 1.7 V vp still sits 0.5 V above vss} -60 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
 W=0.8
 L=0.15
 nf=1
@@ -62,11 +68,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -300 0 0 {name=l9 lab=vn}
-C {lab_pin.sym} 20 -330 0 1 {name=l10 lab=vn}
-C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN2
 W=3.2
 L=0.15
 nf=4
@@ -80,23 +82,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 -300 0 0 {name=l13 lab=vn}
-C {lab_pin.sym} 220 -330 0 1 {name=l14 lab=vp}
-C {lab_pin.sym} 220 -270 0 1 {name=l15 lab=nr}
-C {lab_pin.sym} 220 -300 0 1 {name=l16 lab=vss}
-T {1:4 pair at the replica's length and current density, so the replica's gm tracks 1/RB} -60 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -150 0 0 {name=RB
+C {sky130_fd_pr/res_high_po.sym} 220 150 0 0 {name=RB
 W=1
 L=25.05
 model=res_high_po
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 200 -180 0 1 {name=l17 lab=nr}
-C {lab_pin.sym} 200 -120 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 180 -150 0 0 {name=l19 lab=vss}
-T {about 8.5k, 8.3 uA in each branch at tt} 240 -160 0 0 0.2 0.2 {}
-T {START-UP} 500 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -500 0 0 {name=MS1
+mult=1
+}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MS1
 W=0.42
 L=20
 nf=1
@@ -110,12 +103,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 480 -500 0 0 {name=l20 lab=vss}
-C {lab_pin.sym} 520 -530 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 520 -470 0 1 {name=l22 lab=su}
-C {lab_pin.sym} 520 -500 0 1 {name=l23 lab=vdd}
-T {weak pull-up, about 0.2 uA} 560 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=MS2
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MS2
 W=2
 L=1
 nf=1
@@ -129,12 +117,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 480 -300 0 0 {name=l24 lab=vn}
-C {lab_pin.sym} 520 -330 0 1 {name=l25 lab=su}
-C {lab_pin.sym} 520 -270 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 520 -300 0 1 {name=l27 lab=vss}
-T {pulls su low once vn is up} 560 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MS3
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MS3
 W=1
 L=1
 nf=1
@@ -148,13 +131,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 780 -300 0 0 {name=l28 lab=su}
-C {lab_pin.sym} 820 -330 0 1 {name=l29 lab=vp}
-C {lab_pin.sym} 820 -270 0 1 {name=l30 lab=vn}
-C {lab_pin.sym} 820 -300 0 1 {name=l31 lab=vss}
-T {injects vp into vn only while su is high} 860 -320 0 0 0.2 0.2 {}
-T {LOOP COPIES} 1200 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MPD
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPD
 W=24
 L=1
 nf=6
@@ -168,12 +145,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 -500 0 0 {name=l32 lab=vp}
-C {lab_pin.sym} 1220 -530 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 1220 -470 0 1 {name=l34 lab=idac}
-C {lab_pin.sym} 1220 -500 0 1 {name=l35 lab=vdd}
-T {idac = 1.5 x loop, 12.5 uA} 1260 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -500 0 0 {name=MPF
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPF
 W=32
 L=1
 nf=8
@@ -187,12 +159,77 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -500 0 0 {name=l36 lab=vp}
-C {lab_pin.sym} 1520 -530 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1520 -470 0 1 {name=l38 lab=a}
-C {lab_pin.sym} 1520 -500 0 1 {name=l39 lab=vdd}
-T {twice the loop current into MV} 1560 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -150 0 0 {name=MT
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MV
+W=0.84
+L=0.36
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MLA
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=MLB
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MIA
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MIB
+W=8
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 150 0 0 {name=MT
 W=1.6
 L=0.15
 nf=2
@@ -206,119 +243,17 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -150 0 0 {name=l40 lab=vn}
-C {lab_pin.sym} 1520 -180 0 1 {name=l41 lab=t}
-C {lab_pin.sym} 1520 -120 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 1520 -150 0 1 {name=l43 lab=vss}
-T {OTA tail, twice the loop current} 1560 -170 0 0 0.2 0.2 {}
-T {VGS OVER R} 1200 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MV
-W=0.42
-L=0.18
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -170 0 0 {name=CC
+model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
 }
-C {lab_pin.sym} 1180 150 0 0 {name=l44 lab=a}
-C {lab_pin.sym} 1220 120 0 1 {name=l45 lab=a}
-C {lab_pin.sym} 1220 180 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 1220 150 0 1 {name=l47 lab=vss}
-T {Short and dense on purpose: its Vgs rises at hot and at ss,} 1000 200 0 0 0.2 0.2 {}
-T {which offsets most of RV's corner spread, so isf stays in 93 to 109 uA} 1000 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 150 0 0 {name=MIA
-W=8
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 150 0 0 {name=l48 lab=d}
-C {lab_pin.sym} 1520 120 0 1 {name=l49 lab=oa}
-C {lab_pin.sym} 1520 180 0 1 {name=l50 lab=t}
-C {lab_pin.sym} 1520 150 0 1 {name=l51 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MIB
-W=8
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1780 150 0 0 {name=l52 lab=a}
-C {lab_pin.sym} 1820 120 0 1 {name=l53 lab=ob}
-C {lab_pin.sym} 1820 180 0 1 {name=l54 lab=t}
-C {lab_pin.sym} 1820 150 0 1 {name=l55 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MLA
-W=8
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 0 0 0 {name=l56 lab=oa}
-C {lab_pin.sym} 1520 -30 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1520 30 0 1 {name=l58 lab=oa}
-C {lab_pin.sym} 1520 0 0 1 {name=l59 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=MLB
-W=8
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1780 0 0 0 {name=l60 lab=oa}
-C {lab_pin.sym} 1820 -30 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1820 30 0 1 {name=l62 lab=ob}
-C {lab_pin.sym} 1820 0 0 1 {name=l63 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 1 {name=l64 lab=ob}
-C {lab_pin.sym} 2100 30 0 1 {name=l65 lab=z}
-C {sky130_fd_pr/res_high_po.sym} 2100 150 0 0 {name=RZ
+C {sky130_fd_pr/res_high_po.sym} 1600 30 0 0 {name=RZ
 W=1
 L=15
 model=res_high_po
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2100 120 0 1 {name=l66 lab=z}
-C {lab_pin.sym} 2100 180 0 1 {name=l67 lab=d}
-C {lab_pin.sym} 2080 150 0 0 {name=l68 lab=vss}
-T {Miller cap with a nulling resistor near 1/gm(MPR);} 2160 60 0 0 0.2 0.2 {}
-T {phase margin stays above 75 degrees at all corners} 2160 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPR
+mult=1
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPR
 W=10
 L=0.5
 nf=4
@@ -332,22 +267,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2380 0 0 0 {name=l69 lab=ob}
-C {lab_pin.sym} 2420 -30 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 2420 30 0 1 {name=l71 lab=d}
-C {lab_pin.sym} 2420 0 0 1 {name=l72 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2400 150 0 0 {name=RV
+C {sky130_fd_pr/res_high_po.sym} 1820 100 0 0 {name=RV
 W=1
 L=120.2
 model=res_high_po
 spiceprefix=X
-mult=1}
-C {lab_pin.sym} 2400 120 0 1 {name=l73 lab=d}
-C {lab_pin.sym} 2400 180 0 1 {name=l74 lab=vss}
-C {lab_pin.sym} 2380 150 0 0 {name=l75 lab=vss}
-T {about 39k, 25 uA at tt} 2460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MPS
-W=41.2
+mult=1
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MPS
+W=86
 L=0.5
 nf=16
 mult=1
@@ -360,12 +288,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2680 0 0 0 {name=l76 lab=ob}
-C {lab_pin.sym} 2720 -30 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 2720 30 0 1 {name=l78 lab=isf}
-C {lab_pin.sym} 2720 0 0 1 {name=l79 lab=vdd}
-T {isf = 4.1 x MPR, 100 uA at tt} 2760 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=MPI
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -300 0 0 {name=MPI
 W=5
 L=0.5
 nf=2
@@ -379,8 +302,184 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2980 0 0 0 {name=l80 lab=ob}
-C {lab_pin.sym} 3020 -30 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 3020 30 0 1 {name=l82 lab=isense}
-C {lab_pin.sym} 3020 0 0 1 {name=l83 lab=vdd}
-T {isense = MPR / 2} 3060 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MPF3
+W=15
+L=0.5
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 -270 60 -270 {lab=vn}
+N 60 -270 60 -130 {lab=vn}
+N 20 -30 60 -30 {lab=vn}
+N 60 -30 60 -130 {lab=vn}
+N -20 0 -40 0 {lab=vn}
+N -40 0 -40 -130 {lab=vn}
+N 180 0 160 0 {lab=vn}
+N 160 0 160 -130 {lab=vn}
+N 380 0 360 0 {lab=vn}
+N 360 0 360 -130 {lab=vn}
+N 620 30 680 30 {lab=vn}
+N 680 30 680 -130 {lab=vn}
+N 1680 150 1660 150 {lab=vn}
+N 1660 150 1660 -130 {lab=vn}
+N -40 -130 60 -130 {lab=vn}
+N 60 -130 160 -130 {lab=vn}
+N 160 -130 360 -130 {lab=vn}
+N 360 -130 680 -130 {lab=vn}
+N 680 -130 1660 -130 {lab=vn}
+C {lab_wire.sym} -40 -130 0 0 {name=l1 lab=vn}
+N -20 -300 -40 -300 {lab=vp}
+N -40 -300 -40 -200 {lab=vp}
+N 220 -270 260 -270 {lab=vp}
+N 260 -270 260 -200 {lab=vp}
+N 180 -300 160 -300 {lab=vp}
+N 160 -300 160 -200 {lab=vp}
+N 220 -30 260 -30 {lab=vp}
+N 260 -30 260 -200 {lab=vp}
+N 620 -30 660 -30 {lab=vp}
+N 660 -30 660 -200 {lab=vp}
+N 780 -300 760 -300 {lab=vp}
+N 760 -300 760 -200 {lab=vp}
+N 980 -300 960 -300 {lab=vp}
+N 960 -300 960 -200 {lab=vp}
+N -40 -200 160 -200 {lab=vp}
+N 160 -200 260 -200 {lab=vp}
+N 260 -200 660 -200 {lab=vp}
+N 660 -200 760 -200 {lab=vp}
+N 760 -200 960 -200 {lab=vp}
+C {lab_wire.sym} -40 -200 0 0 {name=l2 lab=vp}
+C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 220 -330 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 220 -300 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 420 -330 0 1 {name=l7 lab=vdd}
+C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 820 -330 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 820 -300 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 1020 -330 0 1 {name=l11 lab=vdd}
+C {lab_pin.sym} 1020 -300 0 1 {name=l12 lab=vdd}
+C {lab_pin.sym} 1220 -330 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 1220 -300 0 1 {name=l14 lab=vdd}
+C {lab_pin.sym} 1420 -330 0 1 {name=l15 lab=vdd}
+C {lab_pin.sym} 1420 -300 0 1 {name=l16 lab=vdd}
+C {lab_pin.sym} 1820 -330 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1820 -300 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 2020 -330 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 2020 -300 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 2220 -330 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 2220 -300 0 1 {name=l22 lab=vdd}
+C {lab_pin.sym} 2420 -330 0 1 {name=l23 lab=vdd}
+C {lab_pin.sym} 2420 -300 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 220 180 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 200 150 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 380 -300 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 420 30 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 620 0 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 1020 30 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 1020 0 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 1720 180 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} 1720 150 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1580 30 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 1820 130 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 1800 100 0 1 {name=l42 lab=vss}
+N 220 30 280 30 {lab=nr}
+N 280 30 280 90 {lab=nr}
+N 220 120 250 120 {lab=nr}
+N 250 120 250 90 {lab=nr}
+N 250 90 280 90 {lab=nr}
+C {lab_wire.sym} 250 90 0 0 {name=l43 lab=nr}
+N 420 -270 460 -270 {lab=su}
+N 460 -270 460 -60 {lab=su}
+N 420 -30 460 -30 {lab=su}
+N 460 -30 460 -60 {lab=su}
+N 580 0 560 0 {lab=su}
+N 560 0 560 -60 {lab=su}
+N 460 -60 560 -60 {lab=su}
+C {lab_wire.sym} 460 -60 0 0 {name=l44 lab=su}
+C {lab_pin.sym} 820 -270 0 1 {name=l45 lab=idac}
+N 1020 -270 1060 -270 {lab=a}
+N 1060 -270 1060 -160 {lab=a}
+N 1020 -30 1060 -30 {lab=a}
+N 1060 -30 1060 -160 {lab=a}
+N 980 0 960 0 {lab=a}
+N 960 0 960 -160 {lab=a}
+N 1380 0 1360 0 {lab=a}
+N 1360 0 1360 -160 {lab=a}
+N 960 -160 1060 -160 {lab=a}
+N 1060 -160 1360 -160 {lab=a}
+C {lab_wire.sym} 960 -160 0 0 {name=l46 lab=a}
+N 1220 -270 1260 -270 {lab=oa}
+N 1260 -270 1260 -220 {lab=oa}
+N 1180 -300 1160 -300 {lab=oa}
+N 1160 -300 1160 -220 {lab=oa}
+N 1380 -300 1360 -300 {lab=oa}
+N 1360 -300 1360 -220 {lab=oa}
+N 1220 -30 1260 -30 {lab=oa}
+N 1260 -30 1260 -220 {lab=oa}
+N 1160 -220 1260 -220 {lab=oa}
+N 1260 -220 1360 -220 {lab=oa}
+C {lab_wire.sym} 1160 -220 0 0 {name=l47 lab=oa}
+N 1420 -270 1460 -270 {lab=ob}
+N 1460 -270 1460 -240 {lab=ob}
+N 1420 -30 1460 -30 {lab=ob}
+N 1460 -30 1460 -240 {lab=ob}
+N 1600 -200 1630 -200 {lab=ob}
+N 1630 -200 1630 -240 {lab=ob}
+N 1780 -300 1760 -300 {lab=ob}
+N 1760 -300 1760 -240 {lab=ob}
+N 1980 -300 1960 -300 {lab=ob}
+N 1960 -300 1960 -240 {lab=ob}
+N 2180 -300 2160 -300 {lab=ob}
+N 2160 -300 2160 -240 {lab=ob}
+N 2380 -300 2360 -300 {lab=ob}
+N 2360 -300 2360 -240 {lab=ob}
+N 1460 -240 1630 -240 {lab=ob}
+N 1630 -240 1760 -240 {lab=ob}
+N 1760 -240 1960 -240 {lab=ob}
+N 1960 -240 2160 -240 {lab=ob}
+N 2160 -240 2360 -240 {lab=ob}
+C {lab_wire.sym} 1460 -240 0 0 {name=l48 lab=ob}
+N 1180 0 1160 0 {lab=d}
+N 1160 0 1160 40 {lab=d}
+N 1600 60 1650 60 {lab=d}
+N 1650 60 1650 40 {lab=d}
+N 1820 -270 1860 -270 {lab=d}
+N 1860 -270 1860 40 {lab=d}
+N 1820 70 1850 70 {lab=d}
+N 1850 70 1850 40 {lab=d}
+N 1160 40 1650 40 {lab=d}
+N 1650 40 1850 40 {lab=d}
+N 1850 40 1860 40 {lab=d}
+C {lab_wire.sym} 1160 40 0 0 {name=l49 lab=d}
+N 1220 30 1280 30 {lab=t}
+N 1280 30 1280 90 {lab=t}
+N 1420 30 1480 30 {lab=t}
+N 1480 30 1480 90 {lab=t}
+N 1720 120 1760 120 {lab=t}
+N 1760 120 1760 90 {lab=t}
+N 1280 90 1480 90 {lab=t}
+N 1480 90 1760 90 {lab=t}
+C {lab_wire.sym} 1280 90 0 0 {name=l50 lab=t}
+N 1600 -140 1650 -140 {lab=z}
+N 1650 -140 1650 -90 {lab=z}
+N 1600 0 1630 0 {lab=z}
+N 1630 0 1630 -90 {lab=z}
+N 1630 -90 1650 -90 {lab=z}
+C {lab_wire.sym} 1630 -90 0 0 {name=l51 lab=z}
+C {lab_pin.sym} 2020 -270 0 1 {name=l52 lab=isf}
+C {lab_pin.sym} 2220 -270 0 1 {name=l53 lab=isense}
+C {lab_pin.sym} 2420 -270 0 1 {name=l54 lab=ifloor}
