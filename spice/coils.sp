@@ -21,8 +21,8 @@ Lgc1 g2c gc1_loss {lgc1}
 Rgc1 gc1_loss vc {3.14159e9*lgc1}
 
 * STAGE 2 DEGENERATION
-Ls3 s3 s3_loss 3.2n
-Rs3 s3_loss vss 10.05
+Ls3 s3 s3_loss 3.4n
+Rs3 s3_loss vss 10.68
 
 * STAGE 2 TRANSFORMER
 Lsc2 x2 sc2_loss 1.2n
