@@ -286,7 +286,7 @@ C {lab_pin.sym} 4180 30 0 1 {name=l39 lab=vb}
 C {lab_pin.sym} 4180 -30 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 4180 0 0 1 {name=l41 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4680 0 0 0 {name=MP3
-W=64
+W=45
 L=1
 nf=16
 mult=1
@@ -299,7 +299,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {2x MPS into M3's diode} 4725 -12 0 0 0.15 0.15 {}
+T {1.4x MPS into M3's diode, beside the fixed floor from bias_ref} 4725 -12 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4700 30 0 1 {name=l42 lab=ib3}
 C {lab_pin.sym} 4700 -30 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 4700 0 0 1 {name=l44 lab=vdd}
