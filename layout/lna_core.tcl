@@ -20,7 +20,8 @@ set rr_w 7.9        ;# RRA and RRB
 set rr_l 1.65
 set rf_l 85.3       ;# RF1 to RF4, res_high_po 1.41 um wide
 set rvc_l 56.85
-set cx2_side 24.1
+set mx2_nf 44       ;# gate-oxide capacitor at x2, 5 um fingers
+set mx2_l 0.5
 set cd3_side 15.0
 set cf_side 30.0    ;# CF1 and CF2
 set cvc_side 80.0
@@ -127,7 +128,7 @@ proc stub_x {name k} {
 # Every net between blocks has one metal 2 bus. Devices reach it from below in metal 3,
 # passives from above in metal 4, so the two sets of stubs never cross.
 set rising {}
-set bus_order {xa xb sa sb vcm g2 g4 g1 vc vb ib3 vss g3 x2 d3}
+set bus_order {xa xb sa sb vcm g2 g4 g1 vc vb ib3 vss g3 x2 d3 vdd}
 
 proc up {net x y} {
     global bus_y bus_x rising
@@ -256,7 +257,8 @@ set x [device M3 $finger 0.15 $m3_nf $x 2]
 set x [device M4 $finger 0.15 $m4_nf $x 2]
 set x [expr {$x + 0.3}]
 set rd4 [place sky130_fd_pr__res_generic_po RD4 $x 0 w $rd4_w l $rd_l guard 0]
-set line_x1 [lindex $rd4 2]
+set x [expr {[lindex $rd4 2] + $device_gap + 0.5}]
+set line_x1 [expr {[device MX2 $finger $mx2_l $mx2_nf $x 3] - $device_gap}]
 
 # SUBSTRATE
 tap 0 -1.6 [expr {$line_x1 + 0.5}] -1.0
@@ -326,6 +328,9 @@ from_drain x2 M3 0
 from_gate g3 M3 1
 from_drain d3 M4 0
 from_gate g4 M4 1
+from_source x2 MX2 0
+from_drain x2 MX2 1
+from_gate vdd MX2 2
 
 # Resistor pads: bottom at 0.05 to 2.1, top at the cell's top less 2.1 to 0.05.
 proc pad_y {box end} {
@@ -358,8 +363,6 @@ foreach name {CF2 CF1} {
     set cap($name) [place sky130_fd_pr__cap_mim_m3_1 $name $x $passive_y w $cf_side l $cf_side]
     set x [expr {[lindex $cap($name) 2] + $passive_gap}]
 }
-set cap(CX2) [place sky130_fd_pr__cap_mim_m3_1 CX2 $x $passive_y w $cx2_side l $cx2_side]
-set x [expr {[lindex $cap(CX2) 2] + $passive_gap}]
 set cap(CD3) [place sky130_fd_pr__cap_mim_m3_1 CD3 $x $passive_y w $cd3_side l $cd3_side]
 
 # Resistor ends into the channel
@@ -371,7 +374,7 @@ foreach {name net} {RF2 g1 RF1 vb RF3 ib3 RF4 g3 RVC vc} {
 
 # Single MIMs: the top plate leaves downward from its middle, the bottom plate by the kit's
 # metal 4 strap on the right.
-foreach {name net} {CF1 {} CF2 {} CX2 x2 CD3 d3} {
+foreach {name net} {CF1 {} CF2 {} CD3 d3} {
     lassign $cap($name) x0 y0 x1 y1
     down vss [expr {$x1 - 0.26}] [expr {$y0 + 0.3}]
     if {$net ne ""} { down $net [expr {($x0 + $x1) / 2}] [expr {$y0 + 0.6}] }
@@ -389,6 +392,14 @@ rect m4 [expr {$x0 + ($unit + 0.4) / 2 - 0.26}] [expr {$y1 + 0.4}] [expr {$x0 + 
 rect m3 $x0 $y0 $x1 [expr {$y0 + 1.0}]
 down vc [expr {$x0 + ($unit + 0.4) / 2}] [expr {$y0 + 0.3}]
 down vss [expr {$x1 - 0.26}] [expr {$y0 + 0.3}]
+
+# Supply: from RVC's top pad, right of the resistor, down to its bus
+set x [expr {[lindex $res(RVC) 2] + 1.2}]
+set y [pad_y $res(RVC) top]
+set xc [expr {([lindex $res(RVC) 0] + [lindex $res(RVC) 2]) / 2}]
+via {via1 via2 via3} $xc $y
+rect m4 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+down vdd $x $y
 
 # Filter nodes: the two resistors' top pads and their MIM's top plate
 set join_y [expr {[lindex $res(RF1) 3] + 1.5}]
