@@ -33,6 +33,44 @@ Codes at the rail with the first external resistor
    Once the RF path was retuned with a 240 um M1, it was re-centred again to 3.74 kohm; the whole
    sign-off run then calibrates the four corners to codes 2 to 24.
 
+Calibrated code spread over mismatch samples
+   Over the 8 mismatch samples of the rf bench the code spanned 6 to 31 at tt. Operating points of
+   the whole IP over the same seeds showed three causes. The output pfet mirror and the nfet mirror
+   of gm_sense carried the whole replica current and were not exchanged by the chop (DR12). bias_ref's
+   1:4 pair at 0.8/0.15 and 3.2/0.15 had offsets of up to 25 mV, so the DAC's input current ranged
+   9.6 to 20.3 uA and the code followed it. And each single conversion had an error of about 14% of
+   the sensed difference. The fixes are a full chop (the pfet outputs MP1 and MP2 and the nfet
+   mirror MN1 and MN2 hard-wired in crossed pairs, so that each conversion uses the other diode), a
+   sense voltage twice as large (n = 15, R_ext 1.87 kohm), long low-Vt mirrors of 960/1 um, and a
+   1:8 reference pair of 10/0.5 and 80/0.5 um. The DAC's input now spreads 13.9 to 15.1 uA over the
+   seeds. The rf bench at tt with 8 samples calibrates to codes 14 to 17 (sigma 1.0), with the
+   plain and chopped conversions at 13 to 18.
+
+Replica cascode in triode at 1.7 V
+   With standard-Vt pfet diodes as the replica loads, ra sat one VSG (1.02 V) below a 1.7 V supply,
+   so at ss_cold the replica cascode MCA had 78 mV across it against a knee of 121 mV (operating
+   point of the whole IP at code 20). Its gm then fell with the supply, and ss_cold needed code 23
+   at 1.7 V against 15 at 1.9 V. The loads MPA and MPB and the mirrors MP1 and MP2 are low-Vt
+   pfets, which hold ra near 1.0 V at ss_cold, 1.7 V, and MCA 0.33 V from its drain to its source.
+
+Switch to the pin dropped half a volt
+   The first crossed outputs used 4 um pass gates to rext. Carrying the 0.48 mA difference at mid
+   supply they dropped 0.5 V, and MP1's cascode kept only 0.25 V (operating point at tt). The
+   gates to rext are 40 um on each side. The gates to the nfet diode carry gate current only and
+   stay small.
+
+DAC span short of the fast, hot crossing
+   Holding the replica's gm needs 48 uA into Mb at ff_cold and 187 uA with fast devices at 85 C,
+   1.7 V and high resistors, while the reference current moves the other way with the resistors.
+   The DAC's input must then be multiplied by 3.2 at ff_cold and by 14 at that crossing (operating
+   points at each corner, schematic). A DAC of the form K + code with K of 6 or more cannot cover
+   both with three codes to spare. The unit array is two always-on units plus the binary units,
+   each 2/9 of the input current, so mid-scale current is what it was and the span is 16.5.
+
+Code read back as a missing vector
+   The first calibrate deck that read each conversion's result set a vector named code before it
+   measured v(code), and the measure failed (rf bench at tt). The conversions are measured first.
+
 RF path
 -------
 
@@ -74,22 +112,11 @@ A reference that never started read as unsettled
 Open
 ----
 
-Calibrated code spread over mismatch samples
-   Over the 8 mismatch samples of the rf bench the calibrated code spans 5 to 26 at tt and 0 to
-   23 at ff_cold (whole sign-off run on the first RF path, R_ext 3.48 kohm). The chop works:
-   in samples 1, 2 and 5 at tt the plain conversion gave 13, 7 and 21 and the averaged code 20,
-   12 and 26 (calibrate deck of each sample rerun with the code printed when chop rises). But a
-   common error that the chop does not cancel remains, as large as 15 codes in sample 3, where
-   both conversions gave 5. Its cause is not isolated yet. The suspects are gm_sense's
-   short-channel (L = 0.15 um) pfet and nfet mirrors, which carry the whole replica current
-   while the sensed difference is about a third of it. K, |delta|, ringdown and ring_tail still
-   hold in every sample.
-
 Code spread across corners and IIP3 at ff_cold
-   The corners calibrate to codes 2 (ff_cold) to 24 (ss_cold), so ff_cold sits near the bottom
-   of the DAC's range with gm still above its target, and fast devices at 85 C and 1.7 V reach
-   the top code, 31. The calibrated S21 at 4 GHz then spreads 2.32 dB (1.5 dB allowed) and IIP3 at
-   ff_cold is -14.47 dBm (-12 dBm allowed), since stage 2's own diode follows the low code
-   while the gain ahead of it is 1.3 dB above tt. R_ext (3.74 kohm) was chosen between the
-   power at tt (19.1 mW at code 20) and the full scale at fast, 85 C, 1.7 V (305 mV), which
-   both rise and fall with it. Both rows stay open.
+   With the DAC at 2 + code and R_ext at 1.87 kohm the corners calibrate to codes 16 (tt), 21
+   (ss_hot), 19 (ss_cold) and 5 (ff_cold), and over 8 mismatch samples to 14 to 17, 18 to 22,
+   17 to 21 and 4 to 5 (rf bench, schematic). Fast devices at 85 C and 1.7 V calibrate to 30 with
+   high resistors and 18 with low ones, with 597 and 716 mV of full scale. ff_cold still needs the
+   least current by far, so its code sits where one code moves the bias current by 15%. The
+   sigma of S21 at 4 GHz over its samples is 0.316 dB (0.3 dB allowed) against 0.135 dB with the
+   code held, and IIP3 there still depends on stage 2's own current. Both stay open.
