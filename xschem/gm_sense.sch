@@ -307,7 +307,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L = 1 um: the copies of isense set n} 2125 1388 0 0 0.15 0.15 {}
+T {L = 2 um: the copies of isense set n} 2125 1388 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2100 1430 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 2100 1400 0 1 {name=l41 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 1600 0 0 {name=MNOFF
@@ -421,7 +421,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {long, so MPT, MNK and MPR match to 0.3%} 3165 988 0 0 0.15 0.15 {}
+T {32/2 like MPD and MNXP, so MPR matches the string source} 3165 988 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3140 970 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 3140 1000 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3640 1000 0 0 {name=MPR
