@@ -49,6 +49,27 @@ Gate-coil damping through a poly resistor of 10 kohm
    A res_high_po of 10 kohm in series with the CG gate coil removed the gate coil's effect and
    cost most of stage 1's gain. The damping is tens to about 120 ohm of res_generic_po.
 
+Stage-2 gain followed the MIM corner
+   With a 1.18 pF MIM at x2 the calibrated S21 at 4 GHz spread 2.32 dB over the corners, and at tt
+   the MIM's high and low corners alone gave 14.5 and 16.6 dB (small-signal runs with the code held
+   at 20). The MIM shunts M3's current away from the Lsc2 loop, so the gain goes nearly as 1/C at
+   x2. A stronger k2, another Lsc2, a larger or smaller MIM and a res_generic_po in series with it
+   all left 1.4 dB or more between the MIM corners, or raised the ripple over 2.5 dB. The x2
+   capacitance is now the gate oxide of MX2 (nfet, gate on vdd, source and drain on x2), which
+   moves by -4% to +3% over the corners. The MIM corners at tt now give 15.7 and 15.6 dB.
+
+IIP3 at ff_cold with a current floor alone
+   Half of M3's current from bias_ref's VGS-over-R loop raised IIP3 at ff_cold only to -13.17 dBm
+   (linearity bench, ff_cold), and a larger share did not help (-13.15 dBm at 80%) but moved the
+   ff_cold gain up. The limit had become the gain ahead of the follower, so Ls3 went from 2.49 to
+   3.4 nH. The floor stays at about half of M3's current at tt.
+
+Follower sink reference mixed with the beta multiplier
+   Both the VGS-over-R current and the beta multiplier's current fall with fast devices, 85 C,
+   1.7 V and high resistors (0.72 and 0.79 of tt, operating points with the code held), so no mix
+   of the two holds that crossing. A larger MV (1.4/0.6) moved it only to 0.76 and cost 3% at
+   the slow corners.
+
 Benches
 -------
 

@@ -310,7 +310,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 320 30 0 1 {name=l63 lab=vb}
 C {lab_pin.sym} 320 0 0 1 {name=l64 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MP3
-W=45
+W=49
 L=1
 nf=16
 mult=1
