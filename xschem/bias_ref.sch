@@ -22,7 +22,7 @@ T {VGS OVER R} 1160 -480 0 0 0.4 0.4 {}
 T {OTA tail} 1740 110 0 0 0.2 0.2 {}
 T {CC with RZ near 1/gm of MPR keeps the loop's phase margin over 45 degrees} 1480 220 0 0 0.2 0.2 {}
 T {OUTPUTS} 1960 -480 0 0 0.4 0.4 {}
-T {isf = 8.6 x MPR, 165 uA at tt} 2040 -380 0 0 0.2 0.2 {}
+T {isf = 6.5 x MPR, 165 uA at tt} 2040 -380 0 0 0.2 0.2 {}
 T {isense = MPR / 2} 2240 -360 0 0 0.2 0.2 {}
 T {stage 2's floor current into ib3,} 2440 -380 0 0 0.2 0.2 {}
 T {about half of M3 at tt, which no code moves} 2440 -360 0 0 0.2 0.2 {}
@@ -269,13 +269,13 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1820 100 0 0 {name=RV
 W=1
-L=120.2
+L=95.4
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MPS
-W=86
+W=65
 L=0.5
 nf=16
 mult=1
@@ -303,9 +303,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MPF3
-W=12
+W=9
 L=0.5
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
