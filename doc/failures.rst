@@ -106,11 +106,15 @@ Calibrated code spread over mismatch samples
    while the sensed difference is about a third of it. K, |delta|, ringdown and ring_tail still
    hold in every sample.
 
-Code spread across corners and IIP3 at ff_cold
-   The corners calibrate to codes 2 (ff_cold) to 24 (ss_cold), so ff_cold sits near the bottom
-   of the DAC's range with gm still above its target, and fast devices at 85 C and 1.7 V reach
-   the top code, 31. The calibrated S21 at 4 GHz then spreads 2.32 dB (1.5 dB allowed) and IIP3 at
-   ff_cold is -14.47 dBm (-12 dBm allowed), since stage 2's own diode follows the low code
-   while the gain ahead of it is 1.3 dB above tt. R_ext (3.74 kohm) was chosen between the
-   power at tt (19.1 mW at code 20) and the full scale at fast, 85 C, 1.7 V (305 mV), which
-   both rise and fall with it. Both rows stay open.
+Code spread across corners
+   The corners calibrate to codes 2 (ff_cold) to 24 (ss_cold), and fast devices at 85 C and
+   1.7 V reach the top code, 31. With stage 2 on a gate-oxide capacitor and a current floor under
+   M3, the calibrated S21 at 4 GHz spreads 1.45 dB and IIP3 at ff_cold is -12.00 dBm (rf and
+   linearity benches at the four corners). Both sit on their limits and trade through the floor's
+   share of M3's current.
+
+Follower sink at fast, 85 C, 1.7 V with resistors high
+   The sink falls to 3.8 mA there (rf bench at the crossing). The VGS-over-R current, the beta
+   multiplier and a VGS over a larger device all fall to 0.72 to 0.79 of tt at that point, since
+   res_high_po is 14% high and 3% higher again at 85 C, and a bandgap-style current would still
+   fall to about 0.85. Holding 4.3 mA would take about 5.7 mA at tt, over the 20 mW budget.

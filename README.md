@@ -60,7 +60,7 @@ substitute was needed.
 |---|---|---|
 | lna_core | xschem | g1 s1 x1 s2 g2c d1 g3 s3 x2 s4 g4c d3 vb ib3 vc vbp vbm ra rb vdd vss |
 | sf_buffer | xschem | in out isf vdd vss |
-| bias_ref | xschem | idac isf isense vdd vss |
+| bias_ref | xschem | idac isf isense ifloor vdd vss |
 | bias_dac | xschem | iin code4 code3 code2 code1 code0 vb ib3 vdd vss |
 | gm_sense | xschem | vb vbp vbm ra rb rext vref isense chop cal_en vdd vss |
 | comparator | xschem | inp inn clk cal_en q vdd vss |
@@ -82,42 +82,49 @@ replica devices, and the two codes are averaged. `done` rises 46 periods after t
 ## Results
 
 All figures below come from the schematic (xschem netlists with junction areas and estimated
-wire loads, coils lumped with Q = 8 at 4 GHz) in one whole sign-off run,
-`signoff run signoff/fillband.toml`, on the commit that added this table. S21, ripple, NF, S11,
-K and |delta| are after calibration by the RTL at the code shown.
+wire loads, coils lumped with Q = 8 at 4 GHz), from `signoff sim signoff/fillband.toml BENCH`
+runs of each bench at each corner on the commit that added this table. A whole sign-off run has
+not been made on it. S21, ripple, NF, S11, K and |delta| are after calibration by the RTL at the
+code shown. The linearity figures at tt, ss_hot and ss_cold were measured before the last change
+to bias_ref (RV shortened, copies rescaled), which moved M3's current and the sink by under 1%.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | Calibrated code | rf | 20 | 23 | 24 | 2 | |
-| S21 in band, least (dB) | rf | 14.00 | 13.29 | 13.53 | 15.01 | >= 10 |
-| Ripple (dB) | rf | 1.55 | 1.08 | 1.16 | 1.63 | <= 2.5 |
-| NF, greatest in band (dB) | rf | 3.81 | 4.73 | 3.65 | 2.91 | <= 5.5 |
-| S11, greatest in band (dB) | rf | -4.05 | -4.08 | -4.18 | -3.66 | <= -10 (stretch) |
-| K, least 0.05 to 20 GHz | rf | 221 | 297 | 302 | 183 | > 1 |
-| abs(delta), greatest | rf | 0.899 | 0.912 | 0.907 | 0.883 | < 1 |
-| Ring ratio after a kick | rf | 0.0009 | 0.0012 | 0.0011 | 0.0007 | <= 1 |
-| S21 at 4 GHz (dB) | rf | 15.39 | 14.31 | 14.62 | 16.64 | >= 10, spread <= 1.5 |
-| S21 at 4 GHz, code 16 (dB) | rf | 14.90 | 13.49 | 13.67 | 18.70 | printed |
-| Follower sink (mA) | rf | 4.91 | 4.59 | 4.59 | 5.53 | >= 4.3 |
-| IIP3 (dBm) | linearity | -11.25 | -10.50 | -11.17 | -14.47 | >= -12 |
-| Chain gain at 4 GHz (dB) | chain | 15.33 | 13.97 | 14.16 | 16.86 | >= 10 |
-| Power after calibration (mW) | chain | 19.12 | 18.28 | 15.95 | 18.62 | <= 20 at tt |
+| S21 in band, least (dB) | rf | 13.53 | 13.15 | 13.77 | 14.07 | >= 10 |
+| Ripple (dB) | rf | 0.76 | 0.64 | 0.54 | 1.16 | <= 2.5 |
+| NF, greatest in band (dB) | rf | 3.97 | 4.81 | 3.67 | 3.04 | <= 5.5 |
+| S11, greatest in band (dB) | rf | -3.97 | -4.02 | -4.11 | -3.58 | <= -10 (stretch) |
+| K, least 0.05 to 20 GHz, 8 samples | rf | 134 | 158 | 164 | 85 | > 1 |
+| abs(delta), greatest, 8 samples | rf | 0.900 | 0.914 | 0.908 | 0.884 | < 1 |
+| Ring ratio after a kick, 8 samples | rf | 2.0e-7 | 2.5e-7 | 2.5e-7 | 1.4e-7 | <= 1 |
+| S21 at 4 GHz (dB) | rf | 14.28 | 13.78 | 14.28 | 15.23 | >= 10, spread <= 1.5 |
+| S21 at 4 GHz, code 16 (dB) | rf | 13.86 | 13.06 | 13.47 | 16.79 | printed |
+| Follower sink (mA) | rf | 5.05 | 4.61 | 4.63 | 5.67 | >= 4.3 |
+| Follower sink, least of 8 samples (mA) | rf | 4.87 | 4.46 | 4.47 | 5.41 | >= 4.3 |
+| IIP3 (dBm) | linearity | -9.57 | -9.38 | -10.00 | -12.00 | >= -12 |
+| Chain gain at 4 GHz (dB) | chain | 14.24 | | | | >= 10 |
+| Power after calibration (mW) | chain | 19.15 | | | | <= 20 at tt |
 | Start-up, iref over forced-on | startup | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
-| Full scale at the comparator (mV) | calib | 424 | 451 | 418 | 372 | >= 300 |
-| Comparator trip offset (mV) | calib | 0.64 | 0.20 | -0.01 | -1.19 | printed |
+| Phase margin of bias_ref's loop (deg) | bias_loop | 86.9 | 87.1 | 90.8 | 86.6 | >= 45 |
+| Full scale at the comparator (mV) | calib | 487 | 499 | 457 | 443 | >= 300 |
+| Comparator trip offset (mV) | calib | 0.21 | -0.31 | -0.29 | -1.02 | printed |
 
-The calibrated S21 at 4 GHz spreads 2.32 dB over the corners (1.5 dB allowed), against 5.22 dB
-with the code fixed at 16. IIP3 misses at ff_cold, where the code sits near the bottom of the
-range. Both stay open in `signoff/pending`. At fast, 85 C and 1.7 V the full scale is 305 mV
-(calib bench, own row `cal_fullscale_fast_hot`). Over the 8 mismatch samples the code spans 6 to
-31 at tt and 0 to 17 at ff_cold; `doc/failures.rst` has what is known of it.
+The calibrated S21 at 4 GHz spreads 1.45 dB over the corners (1.5 dB allowed), against 3.73 dB
+with the code fixed at 16. Stage 2's x2 capacitance is the gate oxide of MX2, which moves by -4%
+to +3% over the corners, where a MIM moves by 11%. The rest of the spread comes from ff_cold,
+where the follower's gm is highest and stage 2 takes its current floor. Both the spread and
+IIP3 at ff_cold sit on their limits, and they trade against each other through the share of
+M3's current that comes from the floor (40% at tt). At fast, 85 C and 1.7 V the full scale is
+358 mV (calib bench, own row `cal_fullscale_fast_hot`). Over the 8 mismatch samples the code
+spans 4 to 29 at tt and 0 to 15 at ff_cold; `doc/failures.rst` has what is known of it.
 
 No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
 which holds abs(delta) under 1 at 50 MHz where both coupling capacitors are open.
 
 Output noise at 3.9 to 4.1 GHz at tt, code 20, by source (rf bench's noise deck rerun with
-per-device output, schematic):
+per-device output, schematic, before the 2 nH gate coils and the Ls3 change):
 
 | Source | Share |
 |---|---|
@@ -134,9 +141,10 @@ per-device output, schematic):
 
 `doc/poles.rst` and `doc/poles.png` (made by `make poles`) show pole converging in stage 1 from
 rational fits of its AC response. With the transformer coupled, the CG gate coil pulls the
-second pole pair from 6.87 to 6.52 GHz, toward the first at 4.6 to 4.8 GHz, and the negative
-coupling lowers that pair's Q from 3.75 to 1.66, which flattens the two peaks. The gate coils are
-1 nH, so the pull is still small in this first cut.
+second pole pair from 6.69 to 6.15 GHz, toward the first at 4.7 to 4.9 GHz, and the negative
+coupling lowers that pair's Q from 10.2 to 2.88, which flattens the two peaks. The gate coils are
+2 nH. With 2.5 nH the least K fell to 52 at ff_cold and the gain peaked at 5.6 GHz, above the band
+(small-signal runs with the code held), so 2 nH was kept and checked by the kick at every corner.
 
 ## Run time
 
