@@ -155,3 +155,9 @@ Code spread across corners and IIP3 at ff_cold
    least current by far, so its code sits where one code moves the bias current by 15%. The
    sigma of S21 at 4 GHz over its samples is 0.316 dB (0.3 dB allowed) against 0.135 dB with the
    code held, and IIP3 there still depends on stage 2's own current. Both stay open.
+
+Follower sink at fast, 85 C, 1.7 V with resistors high
+   The sink falls to 3.8 mA there (rf bench at the crossing). The VGS-over-R current, the beta
+   multiplier and a VGS over a larger device all fall to 0.72 to 0.79 of tt at that point, since
+   res_high_po is 14% high and 3% higher again at 85 C, and a bandgap-style current would still
+   fall to about 0.85. Holding 4.3 mA would take about 5.7 mA at tt, over the 20 mW budget.
