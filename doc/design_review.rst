@@ -23,7 +23,7 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - Gain level set by coil loss (Q = 8) and transformer feedback. No poly shunt across a
        gain-stage load (share 0%, see the README).
      - Rows s21_4g_* and the goal s21_4g_spread_db at four corners (rf bench). The spread is
-       2.32 dB calibrated against 5.22 dB at code 16; the goal stays open.
+       0.97 dB calibrated against 4.55 dB at code 16 (DR14 below).
    * - DR2
      - With gm following I^0.5 the full-scale swing at the comparator falls to 165 to 235 mV at
        ss_cold, and the code rails at ss_hot.
@@ -37,8 +37,7 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - high
      - Each replica is 1/4 of M1 and sar_cal averages a plain and a chopped conversion.
      - Rows k_factor, delta and ringdown run 8 mismatch samples at each corner and print the
-       code. The chop works, but the code still spans 6 to 31 at tt over the samples from an
-       error that the chop does not cancel (doc/failures.rst, open).
+       code. The common error that the first chop left is closed by DR12 and R4 below.
    * - DR4
      - Comparator kickback on an unbypassed V_ref tap lands the code 5 to 19 LSB high.
      - high
@@ -104,3 +103,134 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - Sense current derived from VGS over res_high_po.
      - Own row cal_fullscale_fast_hot (ff, 85 C, 1.7 V): 305 mV. The code there reaches the
        top, 31, which is listed in doc/failures.rst.
+
+Review of the first landing
+---------------------------
+
+The first landing, measured on transistors at the four corners, was read again as a design review
+(DR12 to DR23). The changed plan for the sense path, the DAC, stage 2 and the follower sink was
+then given with the specification to one more reviewer, who had no part in it and worked concrete
+cases by hand and with eight short schematic runs. Its four faults are R4 to R7. Figures in the
+last column come from the whole sign-off run of ``signoff/fillband.toml`` with lna_core
+extracted (capacitance only), on the commit that added them, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - The calibration's common error: the output pfet mirror and the nfet mirror carry the whole
+       replica current and the chop does not exchange them, so the averaged code has 4.7 codes of
+       sigma (6 to 31 over 8 samples at tt).
+     - high
+     - Full chop: the pfet and nfet mirror branches are hard-wired in crossed pairs and chop
+       exchanges which pair feeds the pin and which is the diode, so every mirror term changes sign
+       between the conversions. Sense voltage doubled, mirrors at L = 1 um.
+     - Own row code_range (3 to 28, 8 samples, four corners): codes 4 to 23. The rf bench prints
+       code_plain and code_chopped.
+   * - DR13
+     - The DAC span (16 + code)/32 is too narrow: codes 2 to 24 over the corners, and fast devices
+       at 85 C and 1.7 V rail at 31 with 261 mV of full scale.
+     - high
+     - DAC law 2 (2 + code)/4.5 of the input, a span of 16.5, with R_ext 1.87 kohm. The beta
+       multiplier's pair is 1:8 at 10/0.5 and 80/0.5, so the reference spreads less over mismatch.
+     - Rows code_range and cal_fullscale (949 to 1013 mV), own row cal_fullscale_fast_hot (831 mV);
+       doc/crossings.rst.
+   * - DR14
+     - The calibrated S21 at 4 GHz spreads 2.32 dB, mostly from stage 2's MIM at x2, which
+       calibration cannot see.
+     - high
+     - CX2 becomes MX2, a gate-oxide capacitor (nfet 220/0.5 with its gate on vdd) that moves -4%
+       to +3% over the corners, where a MIM moves 11%.
+     - Goal s21_4g_spread_db: 0.97 dB with the core extracted.
+   * - DR15
+     - IIP3 at ff_cold is -14.47 dBm because M3's current follows the low code.
+     - high
+     - A fixed floor current from bias_ref into M3's diode (about 40% of M3's current at tt), MP3
+       scaled to 49 um, Ls3 3.4 nH.
+     - Row iip3: met at tt, ss_hot and ss_cold; at ff_cold the intercept is refused by the slope
+       check (IM3 slope 2.06), with point intercepts of -12.44 dBm. Listed in signoff/pending.
+   * - DR16
+     - The follower sink falls under 4.3 mA with fast devices, high resistors and 85 C, and in
+       ss_cold samples, because its diode is 2/0.15 against a 98/0.15 sink.
+     - high
+     - Sink mirror 300/0.5 against 10/0.5 (ratio 30), MV four times the area, sink 5.05 mA at tt.
+     - Own row follower_sink (least 4.58 mA at the four corners). The crossing of fast, 85 C, 1.7
+       V, resistors high still gives under 4.3 mA; listed in signoff/pending.
+   * - DR17
+     - The input match is one series resonance, so S11 is -4 dB at 3.1 GHz.
+     - medium
+     - None yet. A second-order input network was not tried, because NF at ss_hot has only 0.3 dB
+       of margin with the core extracted.
+     - Stretch row s11 (-4.8 dB, printed).
+   * - DR18
+     - The 1 nH CG gate coil pulls the second pole pair only from 6.87 to 6.52 GHz; 4 nH
+       oscillates.
+     - medium
+     - Both gate coils are 2 nH. With 2.5 nH the least K fell to 52 in held-code runs.
+     - Rows ringdown and ring_tail at every corner and sample; make poles (doc/poles.rst).
+   * - DR19
+     - The ringdown figures read the high-pass filter's own edge at the window's last point, so
+       ring_ratio equals ring_tail in every run.
+     - medium
+     - Zero-phase Butterworth high-pass with odd padding, and a 2 ns guard run past the window and
+       left out of both figures.
+     - Tests of a decaying, a growing and a settling ring of known ratio, and a window without its
+       guard; rows ringdown (at most 2.5e-7) and ring_tail.
+   * - DR20
+     - bias_ref's regulation loop is a feedback amplifier with no shown stability.
+     - medium
+     - Loop bench opens the loop at MIA's gate, where every path of the loop passes, with a coil
+       and a capacitor.
+     - Own row bias_loop_margin, at least 45 degrees at four corners: 87.7 to 88.5 degrees.
+   * - DR21
+     - No leaf schematic holds a wire.
+     - low
+     - lna_core, sf_buffer, bias_ref, bias_dac and gm_sense are drawn with wires for local nets and
+       labels for ports. The comparator, which was not touched, still joins its nets by labels.
+     - Read at the next review.
+   * - DR22
+     - A calibration before the supply is up, or with R_ext open or shorted, ends at a rail with
+       done high and nothing to tell.
+     - medium
+     - Later: a status output of sar_cal and a datasheet rule that rst_n follows a good supply.
+     - Later: the logic bench and a chain run with R_ext open.
+   * - DR23
+     - With the clock stopped mid-search the replica and sense path stay on (24.6 mW at tt).
+     - low
+     - Later: the datasheet states that the clock must run until done.
+     - Later: the datasheet and the logic bench's reset cases.
+   * - R4
+     - (Review of the changed plan.) The uncalibrated reference itself spreads: over 30 seeds at a
+       fixed code the replica current ranged 0.45 to 1.42 of nominal, from bias_ref's 0.8/0.15 MN1.
+     - high
+     - The beta multiplier's pair is 1:8 at 10/0.5 and 80/0.5, about 40 times the gate area. The
+       DAC input now spreads 13.9 to 15.1 uA over the tt samples, against 9.6 to 20.3 uA.
+     - Row code_range over 8 samples at every corner.
+   * - R5
+     - (Review of the changed plan.) The chop leaves each single conversion's error as it was, so a
+       conversion can clip at a rail and the average is then wrong.
+     - high
+     - Sense voltage doubled and the mirrors moved to L = 1 um with more area; each conversion
+       lands within 2 to 3 codes of the average.
+     - rf bench prints code_plain and code_chopped over 8 samples at every corner; calibration.py
+       refuses a code that is not their rounded mean.
+   * - R6
+     - (Review of the changed plan.) S21 moves about 0.11 dB per 1% of x2 capacitance whatever that
+       capacitance is made of; removing CX2 oscillates.
+     - high
+     - The capacitance at x2 is kept, as a gate-oxide capacitor that does not follow the MIM
+       corner.
+     - Goal s21_4g_spread_db and rows k_factor and delta over 8 samples.
+   * - R7
+     - (Review of the changed plan.) A sink reference mixing the VGS-over-R current and the beta
+       multiplier does not hold, since both fall with high resistance.
+     - medium
+     - Not mixed. The sink mirror was sized for matching, and the crossing that still misses is
+       listed.
+     - Own row follower_sink; doc/crossings.rst.

@@ -147,17 +147,27 @@ Ripple and noise rose with the drawn core
 Open
 ----
 
-Code spread across corners and IIP3 at ff_cold
-   With the DAC at 2 + code and R_ext at 1.87 kohm the corners calibrate to codes 16 (tt), 21
-   (ss_hot), 19 (ss_cold) and 5 (ff_cold), and over 8 mismatch samples to 14 to 17, 18 to 22,
-   17 to 21 and 4 to 5 (rf bench, schematic). Fast devices at 85 C and 1.7 V calibrate to 30 with
-   high resistors and 18 with low ones, with 597 and 716 mV of full scale. ff_cold still needs the
-   least current by far, so its code sits where one code moves the bias current by 15%. The
-   sigma of S21 at 4 GHz over its samples is 0.316 dB (0.3 dB allowed) against 0.135 dB with the
-   code held, and IIP3 there still depends on stage 2's own current. Both stay open.
+IIP3 at ff_cold, three attempts
+   IIP3 holds at tt, ss_hot and ss_cold (-9.81, -9.53 and -10.23 dBm in the whole sign-off run
+   with the core extracted) but not at ff_cold, where stage 2 runs at the lowest code.
+
+   1. A fixed floor current from bias_ref into M3's diode (40% of M3's current at tt, MP3 cut to
+      49 um) and Ls3 raised from 2.49 to 3.4 nH gave -12.00 dBm on the schematic (linearity
+      bench at ff_cold).
+   2. With lna_core extracted the same design gives point intercepts of -12.44 dBm (upper IM3
+      product) and -10.12 dBm (lower) at -33 dBm per tone, and the two-power fit is refused
+      because the IM3 slope is 2.06 (whole sign-off run). The upper product is 5 dB above the
+      lower one, so a memory effect at the 100 MHz tone spacing adds to the cubic term.
+   3. A floor of 55% of M3's current at tt (MPF3 13 um, MP3 35 um) moved the upper intercept only
+      to -12.25 dBm (linearity bench at ff_cold, core extracted), while tt fell from -9.81 to
+      -10.14 dBm. It was not kept.
+
+   The next step is the low-frequency impedance at stage 2's and the follower's bias nodes, where
+   the difference tone is made. The row stays in ``signoff/pending``.
 
 Follower sink at fast, 85 C, 1.7 V with resistors high
    The sink falls to 3.8 mA there (rf bench at the crossing). The VGS-over-R current, the beta
    multiplier and a VGS over a larger device all fall to 0.72 to 0.79 of tt at that point, since
    res_high_po is 14% high and 3% higher again at 85 C, and a bandgap-style current would still
-   fall to about 0.85. Holding 4.3 mA would take about 5.7 mA at tt, over the 20 mW budget.
+   fall to about 0.85. Holding 4.3 mA would take about 5.7 mA at tt, over the 20 mW budget. The
+   case is listed in ``signoff/pending`` as ``sink_fast_hot``.

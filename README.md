@@ -16,7 +16,7 @@ start-up a successive-approximation loop sets the bias so that a replica's gm ti
                         |                       |               |
                        Ls1                     Ls3            M6 sink <-- isf
                         |
-          VB (Mb) <-- bias_dac (16 + code)/32 <-- bias_ref (beta multiplier, start-up)
+          VB (Mb) <-- bias_dac 2(2 + code)/4.5 <-- bias_ref (beta multiplier, start-up)
             |
    replica pair Mra/Mrb -- gm_sense -- rext pin (R_ext to vss)
                               |                  |
@@ -34,18 +34,20 @@ pin crosses into the analog blocks through a kit standard cell (sky130_fd_sc_hd_
 ## Running it
 
 Two commands do all the set-up and the two main jobs on a fresh machine with the EDA tools of
-this project (ngspice 45 with d_cosim, Icarus Verilog, xschem, the sky130A kit under
-`$PDK_ROOT`, and the sign-off command `signoff`):
+this project (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout, the sky130A
+kit under `$PDK_ROOT`, and the sign-off command `signoff`):
 
 ```
 make chain     # the whole circuit at typical: start-up, calibration by the RTL, a 4 GHz tone
 make test      # the tests of the measurement code
 ```
 
-Both install the Python packages of `requirements.txt` first and build the netlists and the
-RTL. `make signoff` runs the whole sign-off, and `make poles` the pole study of stage 1.
-`.ci/run` is what CI runs: it installs what it uses, builds, runs `make test`, runs
-`signoff run signoff/fillband.toml` whole and prints the open items of `signoff/pending`.
+Both install the Python packages of `requirements.txt` first and build the netlists, the RTL and
+the core's layout. `make signoff` runs the whole sign-off, `make poles` the pole study of stage 1
+and `make crossings` the record of `doc/crossings.rst`. `.ci/run` is what CI runs: it installs
+what it uses, builds, runs `make test`, runs `signoff run` whole on every configuration in
+`signoff/` (`fillband.toml` for the IP, `lna_core.toml` for the drawn core) and prints the open
+items of `signoff/pending`.
 
 `signoff` is a tool that the project needs and does not contain. It judges every row of the
 specification from the benches of this project. Only a last line of `SIGNOFF PASS` is signed
@@ -71,12 +73,15 @@ substitute was needed.
 | sar_cal | SystemVerilog | clk rst_n cmp code[4:0] done cal_en cmp_clk chop |
 
 The pins ending in `_l` are the logic side of the kit buffers. `rext` takes the external 1%
-resistor to ground; the benches use 3.48 kohm with 2 pF of pad and board (`benches/board.sp`).
+resistor to ground; the benches use 1.87 kohm with 2 pF of pad and board (`benches/board.sp`).
 
 The calibration runs on a 20 MHz clock. After `rst_n` rises, `sar_cal` raises `cal_en`, waits
 16 periods for V_ref, then tries each bit from the MSB, holding each trial for two periods before
 one strobe of the comparator. A second conversion runs with `chop` high, which exchanges the two
-replica devices, and the two codes are averaged. `done` rises 46 periods after the reset and
+replica devices and also which pfet and nfet mirror branch feeds the pin and which is the diode,
+so every matched pair that carries the replica current enters the two codes with opposite
+signs. The two codes are averaged, rounding up. The DAC gives 2(2 + code)/4.5 of its input
+current (a span of 16.5 from code 0 to 31, mid-scale at code 16 as before). `done` rises 46 periods after the reset and
 `cal_en` falls, which turns off the replica, the sense string and the comparator.
 
 ## Results
