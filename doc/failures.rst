@@ -166,7 +166,8 @@ IIP3 at ff_cold, three attempts
    the difference tone is made. The row stays in ``signoff/pending``.
 
 Follower sink at fast, 85 C, 1.7 V with resistors high
-   The sink falls to 3.8 mA there (rf bench at the crossing). The VGS-over-R current, the beta
+   The sink falls to 3.8 mA there (rf bench at the crossing, schematic), and to 4.03 mA with the
+   core extracted (``make crossings``). The VGS-over-R current, the beta
    multiplier and a VGS over a larger device all fall to 0.72 to 0.79 of tt at that point, since
    res_high_po is 14% high and 3% higher again at 85 C, and a bandgap-style current would still
    fall to about 0.85. Holding 4.3 mA would take about 5.7 mA at tt, over the 20 mW budget. The
