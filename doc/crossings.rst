@@ -2,8 +2,9 @@ Crossings
 =========
 
 The blocks' shortest benches were run once at the crossings of the specification's ranges that lie
-outside the four corners, on the schematic, by ``make crossings`` (``fillband/crossings.py``) at commit
-1e86110. R_ext is 1% high with slow devices and 1% low with fast ones.
+outside the four corners, by ``make crossings`` (``fillband/crossings.py``) at commit
+1e86110, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).
+R_ext is 1% high with slow devices and 1% low with fast ones.
 
 ss_cold_1v9_high
 ----------------

@@ -81,8 +81,9 @@ def write_record(results, commit):
                    "ring_tail", "sink_ma")}
     text = ["Crossings", "=========", "",
             "The blocks' shortest benches were run once at the crossings of the specification's ranges that lie",
-            f"outside the four corners, on the schematic, by ``make crossings`` (``fillband/crossings.py``) at commit",
-            f"{commit}. R_ext is 1% high with slow devices and 1% low with fast ones.", ""]
+            "outside the four corners, by ``make crossings`` (``fillband/crossings.py``) at commit",
+            f"{commit}, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).",
+            "R_ext is 1% high with slow devices and 1% low with fast ones.", ""]
     for name, process, vdd, temp, passives, rext_scale, about in CROSSINGS:
         text += [name, "-" * len(name), "", about[0].upper() + about[1:] + ".", "",
                  ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure", "     - Value"]
