@@ -86,50 +86,55 @@ current (a span of 16.5 from code 0 to 31, mid-scale at code 16 as before). `don
 
 ## Results
 
-All figures below come from the schematic (xschem netlists with junction areas and estimated
-wire loads, coils lumped with Q = 8 at 4 GHz), from `signoff sim signoff/fillband.toml BENCH`
-runs of each bench at each corner on the commit that added this table. A whole sign-off run has
-not been made on it. S21, ripple, NF, S11, K and |delta| are after calibration by the RTL at the
-code shown. The linearity figures at tt, ss_hot and ss_cold were measured before the last change
-to bias_ref (RV shortened, copies rescaled), which moved M3's current and the sink by under 1%.
+All figures below come from the whole sign-off run of `.ci/run` in a clean clone of the commit
+before the one that added this table (the same design and benches). lna_core is simulated
+extracted from its layout (capacitance only); the other blocks are simulated from their xschem
+netlists with junction areas and estimated wire loads, so the sign-off tool labels the rows
+"schematic". Coils are lumped with Q = 8 at 4 GHz. S21, ripple, NF, S11, K and |delta| are after
+calibration by the RTL at the code shown. Rows with 8 mismatch samples give the worst sample.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Calibrated code | rf | 20 | 23 | 24 | 2 | |
-| S21 in band, least (dB) | rf | 13.53 | 13.15 | 13.77 | 14.07 | >= 10 |
-| Ripple (dB) | rf | 0.76 | 0.64 | 0.54 | 1.16 | <= 2.5 |
-| NF, greatest in band (dB) | rf | 3.97 | 4.81 | 3.67 | 3.04 | <= 5.5 |
-| S11, greatest in band (dB) | rf | -3.97 | -4.02 | -4.11 | -3.58 | <= -10 (stretch) |
-| K, least 0.05 to 20 GHz, 8 samples | rf | 134 | 158 | 164 | 85 | > 1 |
-| abs(delta), greatest, 8 samples | rf | 0.900 | 0.914 | 0.908 | 0.884 | < 1 |
-| Ring ratio after a kick, 8 samples | rf | 2.0e-7 | 2.5e-7 | 2.5e-7 | 1.4e-7 | <= 1 |
-| S21 at 4 GHz (dB) | rf | 14.28 | 13.78 | 14.28 | 15.23 | >= 10, spread <= 1.5 |
-| S21 at 4 GHz, code 16 (dB) | rf | 13.86 | 13.06 | 13.47 | 16.79 | printed |
-| Follower sink (mA) | rf | 5.05 | 4.61 | 4.63 | 5.67 | >= 4.3 |
-| Follower sink, least of 8 samples (mA) | rf | 4.87 | 4.46 | 4.47 | 5.41 | >= 4.3 |
-| IIP3 (dBm) | linearity | -9.57 | -9.38 | -10.00 | -12.00 | >= -12 |
-| Chain gain at 4 GHz (dB) | chain | 14.24 | | | | >= 10 |
-| Power after calibration (mW) | chain | 19.15 | | | | <= 20 at tt |
+| Calibrated code (plain, chopped) | rf | 16 (16, 16) | 20 (20, 20) | 19 (19, 19) | 4 (4, 4) | |
+| Code over 8 samples | rf | 14 to 17 | 18 to 23 | 16 to 21 | 4 to 5 | 3 to 28 |
+| S21 in band, least (dB) | rf | 13.63 | 13.03 | 13.46 | 13.69 | >= 10 |
+| Ripple (dB) | rf | 0.65 | 1.09 | 0.92 | 1.07 | <= 2.5 |
+| NF, greatest in band (dB) | rf | 4.36 | 5.21 | 4.05 | 3.50 | <= 5.5 |
+| S11, greatest in band (dB) | rf | -4.83 | -4.94 | -4.94 | -4.95 | <= -10 (stretch) |
+| K, least 0.05 to 20 GHz, 8 samples | rf | 83.6 | 80.0 | 88.2 | 71.1 | > 1 |
+| abs(delta), greatest, 8 samples | rf | 0.901 | 0.914 | 0.909 | 0.886 | < 1 |
+| Ring ratio after a kick, 8 samples | rf | 1.9e-7 | 2.5e-7 | 2.4e-7 | 1.3e-7 | <= 1 |
+| Ring tail, 8 samples | rf | 1.6e-11 | 1.8e-11 | 1.7e-11 | 9.8e-12 | <= 0.01 |
+| S21 at 4 GHz (dB) | rf | 14.28 | 13.78 | 14.14 | 14.75 | >= 10, spread <= 1.5 |
+| S21 at 4 GHz over 8 samples (dB) | rf | 13.93 to 14.55 | 13.67 to 14.32 | 13.89 to 14.52 | 14.76 to 15.46 | |
+| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.19 | 0.21 | 0.19 | 0.26 | <= 0.3 |
+| S21 at 4 GHz, code 16 (dB) | rf | 14.28 | 12.99 | 13.55 | 17.54 | printed |
+| Follower sink (mA) | rf | 5.13 | 4.58 | 4.64 | 5.93 | >= 4.3 |
+| Follower sink, least of 8 samples (mA) | rf | 5.00 | 4.47 | 4.50 | 5.77 | >= 4.3 |
+| IIP3 (dBm) | linearity | -9.81 | -9.53 | -10.23 | refused, -12.44 | >= -12 |
+| Chain gain at 4 GHz (dB) | chain | 14.49 | 13.59 | 13.80 | 15.37 | >= 10 |
+| Power after calibration (mW) | chain | 19.47 | 17.73 | 15.51 | 19.39 | <= 20 at tt |
 | Start-up, iref over forced-on | startup | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
-| Phase margin of bias_ref's loop (deg) | bias_loop | 86.9 | 87.1 | 90.8 | 86.6 | >= 45 |
-| Full scale at the comparator (mV) | calib | 487 | 499 | 457 | 443 | >= 300 |
-| Comparator trip offset (mV) | calib | 0.21 | -0.31 | -0.29 | -1.02 | printed |
+| Phase margin of bias_ref's loop (deg) | bias_loop | 88.1 | 88.4 | 88.5 | 87.7 | >= 45 |
+| Full scale at the comparator (mV) | calib | 1013 | 949 | 964 | 999 | >= 300 |
+| Comparator trip offset (mV) | calib | -0.87 | 0.01 | 0.20 | -0.95 | printed |
 
-The calibrated S21 at 4 GHz spreads 1.45 dB over the corners (1.5 dB allowed), against 3.73 dB
-with the code fixed at 16. Stage 2's x2 capacitance is the gate oxide of MX2, which moves by -4%
-to +3% over the corners, where a MIM moves by 11%. The rest of the spread comes from ff_cold,
-where the follower's gm is highest and stage 2 takes its current floor. Both the spread and
-IIP3 at ff_cold sit on their limits, and they trade against each other through the share of
-M3's current that comes from the floor (40% at tt). At fast, 85 C and 1.7 V the full scale is
-358 mV (calib bench, own row `cal_fullscale_fast_hot`). Over the 8 mismatch samples the code
-spans 4 to 29 at tt and 0 to 15 at ff_cold; `doc/failures.rst` has what is known of it.
+The calibrated S21 at 4 GHz spreads 0.97 dB over the four corners (1.5 dB allowed), against
+4.55 dB with the code fixed at 16. Over the corners and their 8 mismatch samples together it
+spans 13.67 to 15.46 dB, 1.79 dB. At ff_cold the two-power intercept fit is refused, because the
+IM3 slope between -33 and -27 dBm per tone is 2.06; the worse point intercept there is -12.44 dBm
+(`doc/failures.rst`). At fast, 85 C and 1.7 V the full scale is 831 mV (own row
+`cal_fullscale_fast_hot`). `doc/crossings.rst` records the four crossings outside the corners,
+where every figure holds except the follower sink with fast devices, 85 C, 1.7 V and high
+resistors (4.03 mA), which is listed in `signoff/pending`.
 
 No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
 which holds abs(delta) under 1 at 50 MHz where both coupling capacitors are open.
 
-Output noise at 3.9 to 4.1 GHz at tt, code 20, by source (rf bench's noise deck rerun with
-per-device output, schematic, before the 2 nH gate coils and the Ls3 change):
+Output noise at 3.9 to 4.1 GHz at tt, code 20, by source, from the first RF path (rf bench's
+noise deck rerun with per-device output, schematic, before the 2 nH gate coils, the Ls3 change
+and the drawn core). It has not been rerun on the present design.
 
 | Source | Share |
 |---|---|
@@ -158,39 +163,32 @@ The core, lna_core, is drawn in Magic by `layout/lna_core.tcl` (`make layout` wr
 `layout/plot.py`). Every device comes from the kit's generators, and every size is a variable at
 the top of the script. M1 and the two replicas share one row of 2-finger units with a dummy at
 each end. Each half of the row holds half of every device and the right half mirrors the left,
-so the three devices share one centroid. Transistors and the small poly resistors sit on one
-line over a substrate tap strip. The high-resistance poly resistors and the MIMs sit above them,
-and a channel of metal 2 buses between the two joins them. Devices reach the buses in metal 3 and
-passives in metal 4. CVC (80 um square) is drawn as 3 x 3 units of 26.67 um, since the kit's
-generator stops at 30 um. Every other size is the schematic's.
+so the three devices share one centroid. Transistors, the gate-oxide capacitor MX2 and the small
+poly resistors sit on one line over a substrate tap strip. The high-resistance poly resistors and
+the MIMs sit above them, and a channel of metal 2 buses between the two joins them. Devices reach
+the buses in metal 3 and passives in metal 4. CVC (80 um square) is drawn as 3 x 3 units of
+26.67 um, since the kit's generator stops at 30 um. Every other size is the schematic's.
+
+![lna_core](doc/layout.png)
 
 `signoff run signoff/lna_core.toml` checks DRC (KLayout and Magic), LVS, extraction, one row on
-the core alone and a planted layout fault. The row is replica A's gm at 100 uA into vb through
-Mb, with both gates on vb and the drains held at 1.1 V (`benches/core_replica.sp`, extracted).
+the core alone and a planted layout fault (replica B's units drawn onto replica A's tracks, which
+LVS catches). The row is replica A's gm at 100 uA into vb through Mb, with both gates on vb and
+the drains held at 1.1 V (`benches/core_replica.sp`, extracted, from that run).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Replica gm (mS) | 7.64 | 6.73 | 11.39 | >= 6.0 |
-| Replica current (mA) | 0.64 | 0.60 | 0.94 | printed |
 
-The core measures 26,561 um2 with 1,358 fF of extracted wiring capacitance, of which 605 fF lie
-between vc and vss around the CVC array. In `signoff/fillband.toml` the core is simulated
-extracted (capacitance only). The rf bench at tt (`signoff sim signoff/fillband.toml rf --corner
-tt`) then gives the figures below. `doc/failures.rst` gives the cause of the higher ripple and
-NF. The results table above is still the schematic's.
-
-| Figure (rf bench, tt) | Core extracted | Schematic |
-|---|---|---|
-| Calibrated code | 19 | 20 |
-| S21 in band, least (dB) | 13.73 | 14.00 |
-| Ripple (dB) | 2.13 | 1.55 |
-| NF, greatest in band (dB) | 4.32 | 3.81 |
-| S21 at 4 GHz (dB) | 15.53 | 15.39 |
-| K, least | 169 | 221 |
+The core measures 25,747 um2 with 1,352 fF of extracted wiring capacitance. In
+`signoff/fillband.toml` the core is simulated extracted (capacitance only), so every figure of
+the results table above that comes from a bench through lna_core is an extracted one.
 
 ## Run time
 
-CPU time of each bench in a whole sign-off run, from the CI log (`fillband.bench_times`, each
-single-threaded run's wall time summed): rf 10.1 min (36 runs), linearity 2.7 min, calib
-2.1 min, startup 1.1 min, chain 1.0 min, and the planted fault 18 s of wall time. The whole
-sign-off run took 158 s on 8 cores.
+CPU time of each bench in the whole sign-off run of the results table, from the CI log
+(`fillband.bench_times`, each single-threaded run's wall time summed): rf 63.5 min (36 runs),
+linearity 16.7 min, calib 11.2 min, chain 6.0 min, startup 2.4 min and bias_loop 0.2 min. The
+sign-off of `fillband.toml` took 838 s on 8 cores, its planted fault 27 s of that, and the
+sign-off of `lna_core.toml` 15 s. The calibration transient dominates the rf and calib benches
+since the sense path grew for matching. The whole of `.ci/run` took about 16 minutes.
