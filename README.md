@@ -190,5 +190,4 @@ CPU time of each bench in the whole sign-off run of the results table, from the 
 (`fillband.bench_times`, each single-threaded run's wall time summed): rf 63.5 min (36 runs),
 linearity 16.7 min, calib 11.2 min, chain 6.0 min, startup 2.4 min and bias_loop 0.2 min. The
 sign-off of `fillband.toml` took 838 s on 8 cores, its planted fault 27 s of that, and the
-sign-off of `lna_core.toml` 15 s. The calibration transient dominates the rf and calib benches
-since the sense path grew for matching. The whole of `.ci/run` took about 16 minutes.
+sign-off of `lna_core.toml` 15 s. The whole of `.ci/run` took about 16 minutes.
