@@ -130,6 +130,20 @@ A reference that never started read as unsettled
    reference that stayed off (pA) read as unsettled rather than as a ratio near 0. Drift is now
    taken against the forced-on current.
 
+Ringdown read at the filter's edge
+   The FFT high-pass of the ringdown measurement mirrored the record at its end, which leaves a
+   kink there. In every run the later half's peak fell on the window's last point, so ring_ratio
+   equalled ring_tail (9.4e-4 at tt), while the ringing itself was about 1e-6 of the kick. The
+   high-pass is now a zero-phase Butterworth with odd padding, and the kick run goes 2 ns past the
+   10 ns window as a guard that neither figure reads. ring_ratio at tt fell to 2.1e-7 (rf bench,
+   schematic). A test with a fast ring under a slow settling tail fails on the old code.
+
+Bias loop opened at MPR's gate read a phase margin of 418 degrees
+   Opening bias_ref's regulation loop at MPR's gate left CC and RZ from ob to d closed, which with
+   the OTA forms a local positive loop, so the phase rose with frequency (bias_loop bench at
+   ss_cold). Every path of the loop passes MIA's gate, and the loop is now opened there: 87.7 to
+   88.5 degrees at the four corners.
+
 Layout
 ------
 
@@ -141,8 +155,10 @@ Ripple and noise rose with the drawn core
    the drain-source part to 42 fF but raised the drain-gate part to 11 fF near the gate tracks,
    and the ripple rose to 2.38 dB (2.70 dB in the worst of 8 mismatch samples). With the drain at
    the bottom and the source above the replicas the figures fell back only to 2.16 and 4.35 dB.
-   The first order (s1 and x1 on the two lowest tracks) was kept. The ripple row still holds at
-   tt (limit 2.5 dB), with at most 2.42 dB over the 8 samples.
+   The first order (s1 and x1 on the two lowest tracks) was kept. The ripple row still held at
+   tt (limit 2.5 dB), with at most 2.42 dB over the 8 samples. With stage 2 on MX2 and 2 nH gate
+   coils the ripple with the core extracted is 0.65 to 1.09 dB over the corners (whole sign-off
+   run), and NF is 4.36 dB at tt and 5.21 dB at ss_hot.
 
 Open
 ----
