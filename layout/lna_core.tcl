@@ -234,30 +234,29 @@ foreach k {0 1 2} {
 }
 set row_top [expr {$finger + 1.4 + 0.8 * 2 + 0.5}]
 
+# A small poly resistor placed just right of the device before it; returns its box and the next x.
+proc line_resistor {name w l x} {
+    global device_gap
+    set box [place sky130_fd_pr__res_generic_po $name [expr {$x + 0.3}] 0 w $w l $l guard 0]
+    return [list $box [expr {[lindex $box 2] + $device_gap + 0.5}]]
+}
+
 # OTHER DEVICES
 set x [expr {$row_x1 + 2.0}]
 set mca_x $x
 set x [device MCA $finger 0.15 $cascode_nf $x 2]
-set x [expr {$x + 0.3}]
-set rra [place sky130_fd_pr__res_generic_po RRA $x 0 w $rr_w l $rr_l guard 0]
-set x [expr {[lindex $rra 2] + $device_gap + 0.5}]
+lassign [line_resistor RRA $rr_w $rr_l $x] rra x
 set x [device MCB $finger 0.15 $cascode_nf $x 2]
-set x [expr {$x + 0.3}]
-set rrb [place sky130_fd_pr__res_generic_po RRB $x 0 w $rr_w l $rr_l guard 0]
-set x [expr {[lindex $rrb 2] + $device_gap + 0.5}]
+lassign [line_resistor RRB $rr_w $rr_l $x] rrb x
 set x [device MB $mb_w 0.15 $mb_nf $x 2]
 set x [device MB3 $mb3_w 0.15 $mb3_nf $x 2]
 set x [device MC1 $mc_w $mc_l 1 $x 2]
 set x [device MC2 $mc_w $mc_l 1 $x 2]
 set x [device M2 $finger 0.15 $m2_nf $x 2]
-set x [expr {$x + 0.3}]
-set rd2 [place sky130_fd_pr__res_generic_po RD2 $x 0 w $rd2_w l $rd_l guard 0]
-set x [expr {[lindex $rd2 2] + $device_gap + 0.5}]
+lassign [line_resistor RD2 $rd2_w $rd_l $x] rd2 x
 set x [device M3 $finger 0.15 $m3_nf $x 2]
 set x [device M4 $finger 0.15 $m4_nf $x 2]
-set x [expr {$x + 0.3}]
-set rd4 [place sky130_fd_pr__res_generic_po RD4 $x 0 w $rd4_w l $rd_l guard 0]
-set x [expr {[lindex $rd4 2] + $device_gap + 0.5}]
+lassign [line_resistor RD4 $rd4_w $rd_l $x] rd4 x
 set line_x1 [expr {[device MX2 $finger $mx2_l $mx2_nf $x 3] - $device_gap}]
 
 # SUBSTRATE
