@@ -274,18 +274,11 @@ foreach net $bus_order {
 set passive_y [expr {$channel_y + $bus_pitch * [llength $bus_order] + 1.5}]
 
 # DEVICE STUBS
-lassign [row_track xa] t0 t1
-via via2 [expr {$row_x1 - 0.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
-up xa [expr {$row_x1 - 0.5}] [expr {($t0 + $t1) / 2}]
-lassign [row_track xb] t0 t1
-via via2 [expr {$row_x1 - 1.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
-up xb [expr {$row_x1 - 1.5}] [expr {($t0 + $t1) / 2}]
-lassign [row_track sa] t0 t1
-via via2 [expr {$row_x1 - 2.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
-up sa [expr {$row_x1 - 2.5}] [expr {($t0 + $t1) / 2}]
-lassign [row_track sb] t0 t1
-via via2 [expr {$row_x1 - 3.5}] [expr {($t0 + $t1) / 2}] 0.4 0.4
-up sb [expr {$row_x1 - 3.5}] [expr {($t0 + $t1) / 2}]
+foreach {net offset} {xa 0.5 xb 1.5 sa 2.5 sb 3.5} {
+    lassign [row_track $net] t0 t1
+    via via2 [expr {$row_x1 - $offset}] [expr {($t0 + $t1) / 2}] 0.4 0.4
+    up $net [expr {$row_x1 - $offset}] [expr {($t0 + $t1) / 2}]
+}
 set g1_y [expr {$finger + 1.65}]
 via via2 [expr {$row_x1 - 4.5}] $g1_y 0.4 0.4
 up g1 [expr {$row_x1 - 4.5}] $g1_y
