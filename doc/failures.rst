@@ -178,8 +178,18 @@ IIP3 at ff_cold, three attempts
       to -12.25 dBm (linearity bench at ff_cold, core extracted), while tt fell from -9.81 to
       -10.14 dBm. It was not kept.
 
-   The next step is the low-frequency impedance at stage 2's and the follower's bias nodes, where
-   the difference tone is made. The row stays in ``signoff/pending``.
+   4. The difference tone was then ruled out as the cause. A 100 MHz series trap (1 uH, 2.533 nF,
+      1 ohm, open at 4 GHz) at each of d1, g3, s3, x2, d3 and the follower output in turn moved the
+      upper point intercept by at most 0.1 dB, except at g3, where it fell by 1.2 dB (single
+      two-tone runs at -33 dBm per tone, ff_cold, core extracted, from the linearity bench's deck
+      at code 4). A longer settling time before the record (45 ns against 5 ns) moved the
+      intercepts by less than 0.1 dB, so the figure is not a start-up artifact. The upper IM3
+      product is already 2.7 dB above the lower one at stage 1's drain, so the asymmetry comes with
+      the band's slope and stage 2's second-harmonic terms (12 mV at 8 GHz on s3), not with a bias
+      node.
+
+   The row stays in ``signoff/pending``. What is left is more stage-2 current at the fast corner,
+   which attempt 3 showed costs more IIP3 at tt than it gains at ff_cold.
 
 Follower sink at fast, 85 C, 1.7 V with resistors high
    The sink falls to 3.8 mA there (rf bench at the crossing, schematic), and to 4.03 mA with the
