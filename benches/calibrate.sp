@@ -1,5 +1,6 @@
 * SUPPLY, CLOCK, RESET, THE IP AND ITS LOGIC
-xboard rf_in rf_out supply done_l code calibration_board
+xboard rf_in rf_out supply done_l code cal_error_l rext calibration_board
+rext rext 0 {rext_nom*rext_scale}
 rsource rf_in 0 50
 rload rf_out 0 50
 

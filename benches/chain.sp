@@ -7,7 +7,8 @@ fillband-lna chain: supply ramp, start-up, calibration by the RTL and a 4 GHz to
 
 * SUPPLY, CLOCK, RESET, THE IP AND ITS LOGIC
 * The reset is released once the reference has settled; done follows 46 clock periods later.
-xboard rf_in rf_out supply done_l code calibration_board
+xboard rf_in rf_out supply done_l code cal_error_l rext calibration_board
+rext rext 0 {rext_nom*rext_scale}
 
 * RF SOURCE AND LOAD
 * A -30 dBm tone that starts when done rises, so that the steps before it stay long.

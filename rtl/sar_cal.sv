@@ -11,7 +11,8 @@ module sar_cal #(
   output logic       done,
   output logic       cal_en,
   output logic       cmp_clk,
-  output logic       chop
+  output logic       chop,
+  output logic       cal_error
 );
 
   typedef enum logic [1:0] {
@@ -30,6 +31,7 @@ module sar_cal #(
   logic [4:0] kept_code;
   logic [4:0] next_trial;
   logic [5:0] code_sum;
+  logic       railed;
 
   // BIT DECISION
   always_comb begin
@@ -38,6 +40,9 @@ module sar_cal #(
       kept_code[bit_index] = 1'b0;
     next_trial = kept_code | (5'b00001 << (bit_index - 3'd1));
     code_sum = {1'b0, first_code} + {1'b0, kept_code} + 6'd1;
+
+    // A plain or chopped pass that ends at code 0 or 31 sets cal_error, because its crossing may lie outside the DAC range.
+    railed = (first_code == 5'd0) || (first_code == 5'd31) || (kept_code == 5'd0) || (kept_code == 5'd31);
   end
 
   // SEQUENCER
@@ -53,6 +58,7 @@ module sar_cal #(
       cal_en       <= 1'b0;
       cmp_clk      <= 1'b0;
       chop         <= 1'b0;
+      cal_error    <= 1'b0;
     end else begin
       case (state)
         IDLE: begin
@@ -93,11 +99,12 @@ module sar_cal #(
                 bit_index  <= 3'd4;
                 chop       <= 1'b1;
               end else begin
-                code   <= code_sum[5:1];
-                done   <= 1'b1;
-                cal_en <= 1'b0;
-                chop   <= 1'b0;
-                state  <= FINISHED;
+                code      <= code_sum[5:1];
+                done      <= 1'b1;
+                cal_error <= railed;
+                cal_en    <= 1'b0;
+                chop      <= 1'b0;
+                state     <= FINISHED;
               end
             end
           endcase
