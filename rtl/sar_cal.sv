@@ -41,7 +41,8 @@ module sar_cal #(
     next_trial = kept_code | (5'b00001 << (bit_index - 3'd1));
     code_sum = {1'b0, first_code} + {1'b0, kept_code} + 6'd1;
 
-    // A plain or chopped pass that ends at code 0 or 31 sets cal_error, because its crossing may lie outside the DAC range.
+    // cal_error is set with done when the plain or the chopped pass ends at code 0 or 31, because
+    // the crossing may then lie outside the DAC range.
     railed = (first_code == 5'd0) || (first_code == 5'd31) || (kept_code == 5'd0) || (kept_code == 5'd31);
   end
 
