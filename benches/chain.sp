@@ -17,7 +17,7 @@ rsource emf rf_in 50
 rload rf_out 0 50
 
 .control
-save v(done_l) v(emf) v(rf_out) v(supply) i(v.xboard.vsupply) v(code)
+save v(done_l) v(emf) v(rf_out) v(supply) i(v.xboard.vsupply) v(code) v(cal_error_l)
 tran 1n 3.34u
 meas tran tdone when v(done_l)=0.85 rise=1
 let window_start = tdone + 5n
@@ -30,8 +30,11 @@ let gain_4g_db = 20*log10(2*out_rms/emf_rms)
 let power_mw = -1000*supply_volts*supply_current
 let code_trace = v(code)
 let code = code_trace[length(code_trace) - 1]
+let error_trace = v(cal_error_l)
+let cal_error = error_trace[length(error_trace) - 1] gt 0.9
 print gain_4g_db
 print power_mw
 print code
+print cal_error
 .endc
 .end
