@@ -198,13 +198,20 @@ extracted (capacitance only), on the commit that added them, unless the entry sa
      - A calibration before the supply is up, or with R_ext open or shorted, ends at a rail with
        done high and nothing to tell.
      - medium
-     - Later: a status output of sar_cal and a datasheet rule that rst_n follows a good supply.
-     - Later: the logic bench and a chain run with R_ext open.
+     - sar_cal raises cal_error with done when the plain or the chopped pass ends at code 0 or
+       31. The datasheet states that rst_n must follow a good supply, and that the system resets
+       and reruns on cal_error.
+     - Row logic_bench (every threshold from below code 0 to above 31 with both offset signs, and
+       a comparator stuck at either level, in Icarus): 0 failures. Own row cal_error_open (chain
+       with R_ext open, every corner): the flag is raised. Own row cal_error_clear: no flag with
+       R_ext in place.
    * - DR23
      - With the clock stopped mid-search the replica and sense path stay on (24.6 mW at tt).
      - low
-     - Later: the datasheet states that the clock must run until done.
-     - Later: the datasheet and the logic bench's reset cases.
+     - The datasheet states that the clock must run until done. No logic can time out without its
+       clock, so nothing else changes.
+     - doc/datasheet.rst. Row logic_reset: rst_n asserted in the settling wait, mid-conversion, in
+       the chopped pass and after done leaves no output unknown, and a rerun gives the same code.
    * - R4
      - (Review of the changed plan.) The uncalibrated reference itself spreads: over 30 seeds at a
        fixed code the replica current ranged 0.45 to 1.42 of nominal, from bias_ref's 0.8/0.15 MN1.
