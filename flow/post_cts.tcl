@@ -1,0 +1,11 @@
+# SDC_FILE is unset by this stage, so the SDC comes under a name of its own.
+set ::clock_tree_built 1
+read_sdc $::env(SAR_CAL_SDC)
+
+repair_timing_helper
+
+set_placement_padding -global \
+  -left $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT) \
+  -right $::env(CELL_PAD_IN_SITES_DETAIL_PLACEMENT)
+detailed_placement
+check_placement -verbose
