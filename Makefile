@@ -4,7 +4,7 @@ CELLS := lna_core sf_buffer bias_ref bias_dac gm_sense comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fillband.toml
 
-.PHONY: all deps netlists rtl layout layout-png chain test signoff poles crossings clean
+.PHONY: all deps netlists rtl layout layout-png chain test signoff poles crossings flow clean
 
 all: netlists rtl layout
 
@@ -60,6 +60,10 @@ poles: deps all
 # Shortest benches at the crossings outside the four corners, recorded in doc/crossings.rst
 crossings: deps all
 	$(PYTHON) -m fillband.crossings
+
+# OpenROAD flow of sar_cal, into build/flow
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
