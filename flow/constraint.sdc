@@ -17,6 +17,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 
 # PORT DELAYS
+# Port delays count from the mean clock arrival at the registers, which is zero until the tree is built.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set port_delay [expr {$port_share * $clk_period}]
