@@ -70,7 +70,7 @@ substitute was needed.
 | lna_amp | SPICE | rf_in rf_out vb ib3 isf vbp vbm ra rb vdd vss |
 | logic_io | SPICE | the kit buffers between the logic and the analog blocks |
 | fillband_lna | SPICE | rf_in rf_out rext cmp_clk_l chop_l cal_en_l code4_l .. code0_l q_l vdd vss |
-| sar_cal | SystemVerilog | clk rst_n cmp code[4:0] done cal_en cmp_clk chop |
+| sar_cal | SystemVerilog | clk rst_n cmp code[4:0] done cal_en cmp_clk chop cal_error |
 
 The pins ending in `_l` are the logic side of the kit buffers. `rext` takes the external 1%
 resistor to ground; the benches use 1.87 kohm with 2 pF of pad and board (`benches/board.sp`).
@@ -81,8 +81,12 @@ one strobe of the comparator. A second conversion runs with `chop` high, which e
 replica devices and also which pfet and nfet mirror branch feeds the pin and which is the diode,
 so every matched pair that carries the replica current enters the two codes with opposite
 signs. The two codes are averaged, rounding up. The DAC gives 2(2 + code)/4.5 of its input
-current (a span of 16.5 from code 0 to 31, mid-scale at code 16 as before). `done` rises 46 periods after the reset and
-`cal_en` falls, which turns off the replica, the sense string and the comparator.
+current (a span of 16.5 from code 0 to 31, mid-scale at code 16 as before). `done` rises on the 47th clock edge after the reset and
+`cal_en` falls, which turns off the replica, the sense string and the comparator. `cal_error`
+rises with `done` when the plain or the chopped conversion ended at code 0 or 31, which a
+calibration before the supply is good, or with R_ext open or shorted, gives. The system then
+resets and calibrates again. `doc/datasheet.rst` gives the pins, the sequence and the rules of
+use.
 
 ## Results
 
@@ -183,6 +187,32 @@ the drains held at 1.1 V (`benches/core_replica.sp`, extracted, from that run).
 The core measures 25,747 um2 with 1,352 fF of extracted wiring capacitance. In
 `signoff/fillband.toml` the core is simulated extracted (capacitance only), so every figure of
 the results table above that comes from a bench through lna_core is an extracted one.
+
+## Calibration logic
+
+`sar_cal` has two testbenches in Icarus, run by the `logic` bench (`fillband/logic.py`). The
+self-checking testbench `rtl/tb/sar_cal_tb.sv` drives sar_cal from a behavioural comparator
+(`rtl/tb/comparator_model.sv`) that trips when the code passes a threshold, with an offset that
+changes sign with `chop`. It runs every threshold from code -1 to code 32 in half-code steps, with
+offsets of a quarter and one and a quarter codes of both signs, and a comparator stuck at either
+level, 270 cases. In each it checks
+the code against the rounded mean of the two conversions, one `cmp_clk` pulse per bit after the
+two-period hold, `cal_en`, `chop`, `done` and `cal_error` at every clock edge. The reset test
+`rtl/tb/sar_cal_reset_tb.sv` asserts `rst_n` in the settling wait, mid-conversion, in the chopped
+pass and after `done`, counts every output that is X or Z at a clock edge after the first reset,
+and checks that a rerun gives the same code. The planted fault
+`tests/faults/logic_rounding_dropped.patch` drops the rounding bit of the average, and the
+self-checking testbench catches it.
+
+`flow/run.sh` runs the stock OpenROAD flow scripts (`$FLOW_HOME`) on `rtl/sar_cal.sv` for
+sky130hd at 20 MHz, from synthesis with Yosys's slang front end to detailed routing
+(`make flow`, into `build/flow`). It times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners together with a 5% derate (`flow/constraint.sdc`), with the settings of
+the flow's own notes for a built clock tree and the sky130hd tie cell. The `flow` bench
+(`fillband/flow.py`) runs it and reads the worst setup and hold slack of each corner from a
+report that `flow/corner_slack.tcl` writes after the final parasitics, checked against the
+flow's own worst slack, and the routing and antenna violations from the detailed router's
+metrics.
 
 ## Run time
 
