@@ -191,9 +191,10 @@ extracted (capacitance only), on the commit that added them, unless the entry sa
    * - DR21
      - No leaf schematic holds a wire.
      - low
-     - lna_core, sf_buffer, bias_ref, bias_dac and gm_sense are drawn with wires for local nets and
-       labels for ports. The comparator, which was not touched, still joins its nets by labels.
-     - Read at the next review.
+     - Every leaf schematic (lna_core, sf_buffer, bias_ref, bias_dac, gm_sense and the comparator)
+       is drawn with wires for local nets and labels for ports and supplies.
+     - make netlists: each redrawn schematic gives the same devices and connections as before, and
+       the comparator's netlist is byte-identical. The calib bench at tt gives the same figures.
    * - DR22
      - A calibration before the supply is up, or with R_ext open or shorted, ends at a rail with
        done high and nothing to tell.
