@@ -205,29 +205,84 @@ def intercept(powers_dbm, fundamental_dbm, im3_dbm, slope_window=(2.4, 3.6)):
     return float(np.min(powers + (fund - im3) / 2))
 
 
+def line_dbm(volts, load_ohms=50.0):
+    """Power in dBm of a line of the given amplitude in volts across the load."""
+    return 10 * np.log10(np.asarray(volts, dtype=float) ** 2 / (2 * load_ohms) / 1e-3)
+
+
 def iip3_from_lines(powers_dbm, lines_per_power, load_ohms=50.0):
     """IIP3 in dBm from the line amplitudes (volts) at each input power; the worse side counts."""
-    def dbm(volts):
-        return 10 * np.log10(volts ** 2 / (2 * load_ohms) / 1e-3)
-
     sides = []
     for tone_name, im3_name in (("low", "im3_low"), ("high", "im3_high")):
-        fund = [dbm(lines[tone_name]) for lines in lines_per_power]
-        im3 = [dbm(lines[im3_name]) for lines in lines_per_power]
+        fund = [line_dbm(lines[tone_name], load_ohms) for lines in lines_per_power]
+        im3 = [line_dbm(lines[im3_name], load_ohms) for lines in lines_per_power]
         sides.append(intercept(powers_dbm, fund, im3))
     return min(sides)
 
 
+def point_intercept(power_dbm, lines, load_ohms=50.0):
+    """IIP3 in dBm from the lines at one input power, Pin + (Pfund - Pim3)/2, the worse side. It takes the
+    IM3 slope to be 3, which only a second power could check."""
+    if any(not lines[name] > 0 for name in ("low", "high", "im3_low", "im3_high")):
+        raise MeasureError("a tone or an IM3 line is missing from the record")
+    return float(min(power_dbm + (line_dbm(lines[tone], load_ohms) - line_dbm(lines[im3], load_ohms)) / 2
+                     for tone, im3 in (("low", "im3_low"), ("high", "im3_high"))))
+
+
+# DYNAMIC RANGE
+
+def noise_floor_dbm(input_noise, source_ohms, bandwidth_hz):
+    """Available noise power in dBm in the bandwidth, from an input-referred density (V^2/Hz) at the EMF of
+    a source of the given resistance."""
+    input_noise = float(input_noise)
+    if not input_noise > 0:
+        raise MeasureError("input-referred noise must be positive")
+    return 10 * np.log10(input_noise / (4 * source_ohms) * bandwidth_hz / 1e-3)
+
+
+def sfdr(iip3_dbm, floor_dbm):
+    """Spurious-free dynamic range in dB: two thirds of the span from the noise floor to the input intercept."""
+    if not np.isfinite(iip3_dbm) or not np.isfinite(floor_dbm):
+        raise MeasureError("the intercept and the noise floor must both be finite")
+    if iip3_dbm <= floor_dbm:
+        raise MeasureError(f"the intercept {iip3_dbm:.1f} dBm lies under the noise floor {floor_dbm:.1f} dBm")
+    return 2 * (iip3_dbm - floor_dbm) / 3
+
+
+def compression_point(powers_dbm, output_dbm, drop_db=1.0):
+    """Input power in dBm at which the gain falls drop_db under its small-signal value, read at the lowest
+    power, by linear interpolation between the points either side."""
+    powers, output = (np.asarray(x, dtype=float) for x in (powers_dbm, output_dbm))
+    if len(powers) < 3 or len(powers) != len(output):
+        raise MeasureError("a compression point needs three or more input powers with one output each")
+    order = np.argsort(powers)
+    powers, gain = powers[order], (output - powers)[order]
+    if abs(gain[1] - gain[0]) > 0.05 * drop_db:
+        raise MeasureError("the sweep starts inside compression")
+    loss = gain[0] - gain
+    beyond = np.nonzero(loss >= drop_db)[0]
+    if len(beyond) == 0:
+        raise MeasureError(f"the gain never falls {drop_db:g} dB in the sweep")
+    after = beyond[0]
+    share = (drop_db - loss[after - 1]) / (loss[after] - loss[after - 1])
+    return float(powers[after - 1] + share * (powers[after] - powers[after - 1]))
+
+
 # RATIONAL FITS
 
-def rational_fit(freq, response, poles, zeros=None, iterations=30):
-    """Poles and zeros (rad/s) of N(s)/D(s) fitted to a complex frequency response.
+def zero_pole_gain(freq, response, poles, zeros=None, iterations=30):
+    """(zeros, poles, gain, error) of gain * prod(s - zero) / prod(s - pole) fitted to a complex frequency
+    response, with roots in rad/s.
 
     Sanathanan-Koerner iteration: each step solves a linear least-squares problem weighted by the
     previous denominator. Frequencies are scaled to the sweep's centre for conditioning.
     """
     freq, response = np.asarray(freq, dtype=float), np.asarray(response, dtype=complex)
     zeros = poles - 1 if zeros is None else zeros
+    if len(freq) != len(response) or 2 * len(freq) < poles + zeros + 1:
+        raise MeasureError(f"{len(freq)} points can't fix {poles} poles and {zeros} zeros")
+    if not np.all(np.isfinite(response)) or not np.all(freq > 0):
+        raise MeasureError("the response holds a value that is not finite, or a frequency that is not positive")
     scale = 2 * np.pi * np.sqrt(freq.min() * freq.max())
     s = 2j * np.pi * freq / scale
     weight = np.ones_like(s)
@@ -247,7 +302,33 @@ def rational_fit(freq, response, poles, zeros=None, iterations=30):
         weight = new_weight
     fit = np.polyval(b[::-1], s) / np.polyval(a[::-1], s)
     error = float(np.max(np.abs(fit - response)) / np.max(np.abs(response)))
-    return np.roots(a[::-1]) * scale, np.roots(b[::-1]) * scale if zeros else np.array([]), error
+    zero_roots = np.roots(b[::-1]) * scale if zeros else np.array([])
+    return zero_roots, np.roots(a[::-1]) * scale, float(b[-1]) * scale ** (poles - zeros), error
+
+
+def rational_fit(freq, response, poles, zeros=None, iterations=30):
+    """Poles and zeros (rad/s) of N(s)/D(s) fitted to a complex frequency response, and the fit's error."""
+    zero_roots, pole_roots, _, error = zero_pole_gain(freq, response, poles, zeros, iterations)
+    return pole_roots, zero_roots, error
+
+
+def delayed_fit(freq, response, poles, zeros, delays):
+    """(zeros, poles, gain, delay, error): the rational fit of the response with a pure delay taken out,
+    the delay being the one of a given grid that fits best, then refined once on a grid ten times as fine."""
+    freq, response = np.asarray(freq, dtype=float), np.asarray(response, dtype=complex)
+    delays = np.asarray(delays, dtype=float)
+    if len(delays) < 2 or np.any(np.diff(delays) <= 0):
+        raise MeasureError("the delays must be two or more, rising")
+
+    def fitted(delay):
+        return (*zero_pole_gain(freq, response * np.exp(2j * np.pi * freq * delay), poles, zeros), delay)
+
+    best = min((fitted(delay) for delay in delays), key=lambda found: found[3])
+    step = delays[1] - delays[0]
+    finer = np.linspace(best[4] - step, best[4] + step, 21)
+    best = min((fitted(delay) for delay in finer if delay >= delays[0]), key=lambda found: found[3])
+    zero_roots, pole_roots, gain, error, delay = best
+    return zero_roots, pole_roots, gain, delay, error
 
 
 def pole_pairs(roots):
@@ -265,3 +346,48 @@ def fit_check(error, bound=0.02):
         raise MeasureError(f"the rational fit misses the data by {error:.1%}")
     return error
 
+
+
+def quadratic_factors(roots, count):
+    """count real polynomials of degree two or less (coefficients highest first) whose roots are the given
+    roots, with conjugate pairs kept together and real roots paired in order of size."""
+    roots = np.asarray(roots, dtype=complex)
+    tolerance = 1e-9 * max(1.0, float(np.max(np.abs(roots)))) if len(roots) else 0.0
+    complex_roots = sorted((root for root in roots if root.imag > tolerance), key=abs)
+    real_roots = sorted((root.real for root in roots if abs(root.imag) <= tolerance), key=abs)
+    if len(complex_roots) != np.sum(roots.imag < -tolerance):
+        raise MeasureError("the complex roots do not come in conjugate pairs")
+    factors = [np.array([1.0, -2 * root.real, abs(root) ** 2]) for root in complex_roots]
+    factors += [np.poly(real_roots[index:index + 2]) for index in range(0, len(real_roots), 2)]
+    if len(factors) > count:
+        raise MeasureError(f"{len(roots)} roots do not fit in {count} factors of degree two")
+    return factors + [np.array([1.0])] * (count - len(factors))
+
+
+def biquads(zeros, poles, gain):
+    """Two cascaded biquad sections of gain * prod(s - zero) / prod(s - pole), as (natural frequency in Hz, Q,
+    n0, n1, n2). A section is (n0 w^2 + n1 w s + n2 s^2) / (s^2 + s w / Q + w^2); the gain goes to the second."""
+    poles = np.asarray(poles, dtype=complex)
+    if len(poles) != 4 or np.sum(poles.imag > 0) != 2:
+        raise MeasureError(f"the fit has {np.sum(poles.imag > 0)} complex pole pairs among {len(poles)} poles, not two of four")
+    if np.any(poles.real >= 0):
+        raise MeasureError("the fit has a pole in the right half-plane")
+    pairs = pole_pairs(poles)
+    numerators = quadratic_factors(zeros, 2)
+    numerators[1] = numerators[1] * gain
+    sections = []
+    for (natural, quality), numerator in zip(pairs, numerators):
+        w = 2 * np.pi * natural
+        n2, n1, n0 = np.concatenate([np.zeros(3 - len(numerator)), numerator])
+        sections.append((natural, quality, n0 / w ** 2, n1 / w, n2))
+    return sections
+
+
+def biquad_response(freq, sections):
+    """Complex response of cascaded biquad sections (natural frequency in Hz, Q, n0, n1, n2)."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    response = np.ones_like(s)
+    for natural, quality, n0, n1, n2 in sections:
+        w = 2 * np.pi * natural
+        response = response * (n0 * w ** 2 + n1 * w * s + n2 * s ** 2) / (s ** 2 + s * w / quality + w ** 2)
+    return response
