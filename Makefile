@@ -4,9 +4,9 @@ CELLS := lna_core sf_buffer bias_ref bias_dac gm_sense comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fillband.toml
 
-.PHONY: all deps netlists rtl layout layout-png chain test signoff poles crossings clean
+.PHONY: all deps netlists rtl model layout layout-png chain test signoff poles crossings dynamic-range clean
 
-all: netlists rtl layout
+all: netlists rtl model layout
 
 # PYTHON PACKAGES
 deps: build/.deps
@@ -28,6 +28,12 @@ rtl: build/rtl/sar_cal.vvp
 build/rtl/sar_cal.vvp: rtl/sar_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# BEHAVIOURAL MODEL
+model: build/model/fillband_lna.osdi
+build/model/fillband_lna.osdi: model/fillband_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
