@@ -59,16 +59,13 @@ def project_text(corner):
     return text.replace("$ROOT/build/rtl/sar_cal.vvp", "./sar_cal.vvp").replace("$ROOT", str(ROOT))
 
 
-def run(corner, step, body, minutes=20):
-    """Run one step's deck in the corner's folder and return its log. Any ngspice error raises."""
+def run(corner, step, body, minutes=20, cells=True):
+    """Run one step's deck in the corner's folder and return its log. Any ngspice error raises. A deck
+    without cells (a behavioural model's) gets the corner's temperature alone, not the kit."""
+    circuit = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', project_text(corner)] if cells \
+        else [f".temp {corner.temp}"]
     deck = corner.folder / f"{step}.sp"
-    deck.write_text("\n".join([
-        f"* fillband {step} at {corner.name}",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        project_text(corner),
-        body,
-        ".end", ""]))
+    deck.write_text("\n".join([f"* fillband {step} at {corner.name}", *circuit, body, ".end", ""]))
     log = corner.folder / f"{step}.log"
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True,
