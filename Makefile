@@ -67,5 +67,9 @@ poles: deps all
 crossings: deps all
 	$(PYTHON) -m fillband.crossings
 
+# Dynamic range of the fitted model at the four corners, recorded in doc/dynamic_range.rst
+dynamic-range: deps all
+	$(PYTHON) -m fillband.dynamic_range
+
 clean:
 	rm -rf build
