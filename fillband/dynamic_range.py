@@ -31,7 +31,7 @@ class Corner:
 
     def __init__(self, name, temp):
         self.name, self.temp = name, temp
-        self.folder = RUN / name / "sweeps"
+        self.folder = RUN / "sweeps" / name
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
