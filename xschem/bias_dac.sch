@@ -286,7 +286,7 @@ C {lab_pin.sym} 4180 30 0 1 {name=l39 lab=vb}
 C {lab_pin.sym} 4180 -30 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 4180 0 0 1 {name=l41 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4680 0 0 0 {name=MP3
-W=49
+W=37
 L=1
 nf=16
 mult=1

@@ -303,7 +303,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MPF3
-W=9
+W=22
 L=0.5
 nf=2
 mult=1
