@@ -4,7 +4,7 @@ CELLS := lna_core sf_buffer bias_ref bias_dac gm_sense comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/fillband.toml
 
-.PHONY: all deps netlists rtl model layout layout-png chain test signoff poles crossings flow dynamic-range clean
+.PHONY: all deps netlists rtl model layout layout-png chain test signoff poles crossings flow dynamic-range datasheet-figures clean
 
 all: netlists rtl model layout
 
@@ -74,6 +74,10 @@ flow:
 # Dynamic range of the fitted model at the four corners, recorded in doc/dynamic_range.rst
 dynamic-range: deps all
 	$(PYTHON) -m fillband.dynamic_range
+
+# Datasheet figures and table from the last whole sign-off run in build/signoff/fillband
+datasheet-figures: deps all
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m fillband.datasheet build/signoff/fillband
 
 clean:
 	rm -rf build

@@ -23,7 +23,7 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - Gain level set by coil loss (Q = 8) and transformer feedback. No poly shunt across a
        gain-stage load (share 0%, see the README).
      - Rows s21_4g_* and the goal s21_4g_spread_db at four corners (rf bench). The spread is
-       0.97 dB calibrated against 4.55 dB at code 16 (DR14 below).
+       1.25 dB calibrated against 4.53 dB at code 16 (DR14 and DR15 below).
    * - DR2
      - With gm following I^0.5 the full-scale swing at the comparator falls to 165 to 235 mV at
        ss_cold, and the code rails at ss_hot.
@@ -147,14 +147,15 @@ extracted (capacitance only), on the commit that added them, unless the entry sa
      - high
      - CX2 becomes MX2, a gate-oxide capacitor (nfet 220/0.5 with its gate on vdd) that moves -4%
        to +3% over the corners, where a MIM moves 11%.
-     - Goal s21_4g_spread_db: 0.97 dB with the core extracted.
+     - Goal s21_4g_spread_db: 1.25 dB with the core extracted (0.97 dB before the DR15 fix).
    * - DR15
      - IIP3 at ff_cold is -14.47 dBm because M3's current follows the low code.
      - high
-     - A fixed floor current from bias_ref into M3's diode (about 40% of M3's current at tt), MP3
-       scaled to 49 um, Ls3 3.4 nH.
-     - Row iip3: met at tt, ss_hot and ss_cold; at ff_cold the intercept is refused by the slope
-       check (IM3 slope 2.06), with point intercepts of -12.44 dBm. Listed in signoff/pending.
+     - A fixed floor current from bias_ref into M3's diode, Ls3 3.4 nH. The floor (MPF3 22 um)
+       carries the larger share of M3's current and the DAC's copy (MP3 37 um) the smaller, so
+       M3's current at ff_cold is about half as large again as with MPF3 9 um and MP3 49 um.
+     - Row iip3: -9.53 to -11.06 dBm over the four corners, -11.06 at ff_cold with IM3 slopes
+       of 2.8 (doc/failures.rst has the four attempts before this fix).
    * - DR16
      - The follower sink falls under 4.3 mA with fast devices, high resistors and 85 C, and in
        ss_cold samples, because its diode is 2/0.15 against a 98/0.15 sink.
@@ -187,7 +188,7 @@ extracted (capacitance only), on the commit that added them, unless the entry sa
      - medium
      - Loop bench opens the loop at MIA's gate, where every path of the loop passes, with a coil
        and a capacitor.
-     - Own row bias_loop_margin, at least 45 degrees at four corners: 87.7 to 88.5 degrees.
+     - Own row bias_loop_margin, at least 45 degrees at four corners: 87.6 to 88.5 degrees.
    * - DR21
      - No leaf schematic holds a wire.
      - low

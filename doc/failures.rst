@@ -108,6 +108,39 @@ Follower sink reference mixed with the beta multiplier
    of the two holds that crossing. A larger MV (1.4/0.6) moved it only to 0.76 and cost 3% at
    the slow corners.
 
+IIP3 at ff_cold
+   IIP3 held at tt, ss_hot and ss_cold (-9.81, -9.53 and -10.23 dBm in the whole sign-off run
+   with the core extracted) but not at ff_cold, where the whole chain runs at code 4.
+
+   1. A fixed floor current from bias_ref into M3's diode (40% of M3's current at tt, MP3 cut to
+      49 um) and Ls3 raised from 2.49 to 3.4 nH gave -12.00 dBm on the schematic (linearity
+      bench at ff_cold).
+   2. With lna_core extracted the same design gave point intercepts of -12.44 dBm (upper IM3
+      product) and -10.12 dBm (lower) at -33 dBm per tone, and the two-power fit was refused
+      because the IM3 slope was 2.06 (whole sign-off run).
+   3. A floor of 55% of M3's current at tt (MPF3 13 um, MP3 35 um) moved the upper intercept only
+      to -12.25 dBm (linearity bench at ff_cold, core extracted), while tt fell from -9.81 to
+      -10.14 dBm. It raised M3's current at ff_cold by only about 5%.
+   4. A 100 MHz series trap (1 uH, 2.533 nF, 1 ohm, open at 4 GHz) at each of d1, g3, s3, x2, d3
+      and the follower output in turn moved the upper point intercept by at most 0.1 dB, except
+      at g3, where it fell by 1.2 dB, and a 45 ns settling time in place of 5 ns moved it by less
+      than 0.1 dB (single two-tone runs at -33 dBm per tone, ff_cold, code 4, core extracted).
+      So neither the difference tone at a bias node nor the start of the run was the cause.
+
+   Runs of the linearity deck at -39, -33 and -27 dBm per tone then showed the cause. At ff_cold
+   M1 sits 35 mV below threshold, so stage 1's IM3 at d1 is 10 dB worse than at tt. At -27 dBm
+   the tone at g3 is 0.2 V, and M3, running on little more than its floor, is no longer cubic.
+   Its IM3 cancels part of stage 1's lower product and adds to the upper one, which gives the
+   slope of about 2. Stage-1 degeneration (Ls1 1.0 to 1.4 nH) raised the intercept but left the
+   slope under 2.4 and cost 1 to 3 dB of gain. The lever was M3's own current at ff_cold.
+
+   Fix: MPF3 22 um and MP3 37 um, so the fixed floor is a larger share of M3's current. M3's
+   current at ff_cold rises by about half, while the reference into its diode at tt rises only
+   3%. The linearity bench gave -11.06 dBm at ff_cold with IM3 slopes of 2.78 and 2.81, and
+   -9.53 dBm at tt. The cost is 0.25 mW at tt (19.72 mW) and a gain spread over the corners of
+   1.25 dB in place of 0.97 dB, since ff_cold's gain rises (rf and chain benches per corner, core
+   extracted).
+
 Benches
 -------
 
@@ -162,34 +195,6 @@ Ripple and noise rose with the drawn core
 
 Open
 ----
-
-IIP3 at ff_cold, three attempts
-   IIP3 holds at tt, ss_hot and ss_cold (-9.81, -9.53 and -10.23 dBm in the whole sign-off run
-   with the core extracted) but not at ff_cold, where stage 2 runs at the lowest code.
-
-   1. A fixed floor current from bias_ref into M3's diode (40% of M3's current at tt, MP3 cut to
-      49 um) and Ls3 raised from 2.49 to 3.4 nH gave -12.00 dBm on the schematic (linearity
-      bench at ff_cold).
-   2. With lna_core extracted the same design gives point intercepts of -12.44 dBm (upper IM3
-      product) and -10.12 dBm (lower) at -33 dBm per tone, and the two-power fit is refused
-      because the IM3 slope is 2.06 (whole sign-off run). The upper product is 5 dB above the
-      lower one, so a memory effect at the 100 MHz tone spacing adds to the cubic term.
-   3. A floor of 55% of M3's current at tt (MPF3 13 um, MP3 35 um) moved the upper intercept only
-      to -12.25 dBm (linearity bench at ff_cold, core extracted), while tt fell from -9.81 to
-      -10.14 dBm. It was not kept.
-
-   4. The difference tone was then ruled out as the cause. A 100 MHz series trap (1 uH, 2.533 nF,
-      1 ohm, open at 4 GHz) at each of d1, g3, s3, x2, d3 and the follower output in turn moved the
-      upper point intercept by at most 0.1 dB, except at g3, where it fell by 1.2 dB (single
-      two-tone runs at -33 dBm per tone, ff_cold, core extracted, from the linearity bench's deck
-      at code 4). A longer settling time before the record (45 ns against 5 ns) moved the
-      intercepts by less than 0.1 dB, so the figure is not a start-up artifact. The upper IM3
-      product is already 2.7 dB above the lower one at stage 1's drain, so the asymmetry comes with
-      the band's slope and stage 2's second-harmonic terms (12 mV at 8 GHz on s3), not with a bias
-      node.
-
-   The row stays in ``signoff/pending``. What is left is more stage-2 current at the fast corner,
-   which attempt 3 showed costs more IIP3 at tt than it gains at ff_cold.
 
 Follower sink at fast, 85 C, 1.7 V with resistors high
    The sink falls to 3.8 mA there (rf bench at the crossing, schematic), and to 4.03 mA with the

@@ -1,0 +1,224 @@
+fillband-lna datasheet
+======================
+
+fillband-lna is a 3.1 to 4.8 GHz low-noise amplifier on SKY130 for the receive channel of an
+impulse-radar presence sensor. It gives 13 to 15 dB of flat gain into 50 ohm from 1.7 to 1.9 V
+and -20 to 85 C. Two nfet_01v8 cascode stages use pole converging: a gate coil on each
+common-gate device pulls the second pole pair toward the first, and negative drain-source
+transformer feedback on that device flattens the two peaks. A source follower drives the output.
+
+At start-up the IP calibrates its own bias against an external 1% resistor. A 5-bit
+successive-approximation search sets the bias DAC so that the gm of a replica of the input device,
+sensed on R_ext, equals a fixed ratio of on-chip resistors. The gain then follows R_ext and the
+lumped coils, not the spread of the transistors or of the on-chip poly.
+
+.. code-block:: text
+
+                 vdd                    vdd                    vdd
+                  |                      |                      |
+               Ld1 (k1) Lgc1          Ld2 (k2) Lgc2             |
+                  |    \  |              |    \  |              |
+    rf_in -Cin- Lg1 -- M1/M2 cascode -Cc- M3/M4 cascode -- M5 follower -Cout- rf_out
+                        |                      |                |
+                       Ls1                    Ls3             M6 sink
+                        |
+          VB (Mb) <-- bias_dac 2(2 + code)/4.5 <-- bias_ref (beta multiplier, start-up)
+            |
+     replica pair Mra/Mrb -- gm_sense (chopped) -- rext pin -- R_ext to vss
+                                 |                    |
+                               V_ref ---------- comparator (StrongARM, SR latch)
+                                                      |
+                                  sar_cal (20 MHz) --> code[4:0], done, cal_error
+
+The analog part is the SPICE subcircuit ``fillband_lna`` (``spice/fillband_lna.sp``) and the
+calibration logic is ``sar_cal`` (``rtl/sar_cal.sv``). A behavioural model of the calibrated
+amplifier is ``model/fillband_lna.va`` (Verilog-A, compiled with OpenVAF).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - rf_in
+     - input
+     - RF input, 50 ohm source, AC-coupled on chip (7.2 pF). About 150 fF of pad and ESD load.
+   * - rf_out
+     - output
+     - RF output into 50 ohm, AC-coupled on chip (7.2 pF), 1 kohm to vss on chip.
+   * - rext
+     - analog
+     - External resistor to vss, 1.87 kohm 1%. At most 2 pF of pad and board.
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V.
+   * - clk
+     - input
+     - Calibration clock, 20 MHz. Must run from the release of rst_n until done rises.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. A rising edge starts one calibration.
+   * - code[4:0]
+     - output
+     - Calibrated DAC code, held after done.
+   * - done
+     - output
+     - High once the calibration has ended. Held until the next reset.
+   * - cal_error
+     - output
+     - High with done when a conversion ended at a rail (code 0 or 31). The calibration should
+       then be run again after a reset, once the supply and R_ext are good.
+
+Inside the IP, sar_cal's outputs reach the analog blocks through sky130_fd_sc_hd__buf_2 cells
+(the ``*_l`` pins of ``fillband_lna``), and the comparator's decision ``q`` comes back the same
+way.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Condition
+     - Range
+     - Corners used
+   * - Supply vdd
+     - 1.7 to 1.9 V
+     - 1.7 V slow, 1.8 V typical, 1.9 V fast
+   * - Junction temperature
+     - -20 to 85 C
+     - 85 C and -20 C slow, 27 C typical, -20 C fast
+   * - R_ext
+     - 1.87 kohm, 1%
+     - 1% high at the slow corners, 1% low at the fast one
+   * - Clock during calibration
+     - 20 MHz
+     -
+   * - RF source and load
+     - 50 ohm
+     -
+
+The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and
+ff_cold (1.9 V, -20 C), with resistors and capacitors high at the slow corners and low at the fast
+one. Four crossings outside them are recorded in ``doc/crossings.rst``.
+
+Calibration
+-----------
+
+The calibration runs once after each reset, on the 20 MHz clock.
+
+#. rst_n is released. On the first rising clock edge sar_cal raises cal_en, which turns on the
+   replica pair, the sense path and the comparator.
+#. sar_cal waits 16 periods (800 ns) for V_ref and the pin to settle.
+#. The plain conversion tries each bit from the MSB. Each trial code is held for two periods, so
+   that R_ext with its pad and board capacitance settles, and the comparator is then strobed once
+   (cmp_clk high for one period). A high decision clears the trial bit.
+#. The chopped conversion repeats the search with chop high. Chop exchanges the two replica
+   devices and also which pair of the mirror branches feeds the pin, so every matched pair that
+   carries the replica current enters the two results with opposite signs.
+#. The code becomes the mean of the two results, rounded up. done rises, cal_en falls and the
+   replica, sense path and comparator turn off. cal_error rises with done if either result was
+   0 or 31.
+
+done rises on the 47th rising clock edge after the release of rst_n, about 2.35 us at 20 MHz. The
+amplifier is biased from the start and carries the RF path during the calibration, but its gain
+is only the calibrated one once done is high.
+
+Use
+~~~
+
+- rst_n must be released only once the supply is within its range and the clock runs. A
+  calibration during the supply ramp finds no trip and ends at code 31 (finding DR22 of
+  ``doc/design_review.rst``). cal_error shows this case, and also an open (code 0) or shorted
+  (code 31) R_ext.
+- The clock must run until done. With the clock stopped mid-search, sar_cal stays at a trial code
+  with cal_en high, and the replica and sense path keep drawing current (24.6 mW at tt was
+  measured in that state, finding DR23).
+- On cal_error, the system should reset and calibrate again. A second run in the same conditions
+  lands on the same code, so a lasting cal_error points at the supply, the clock or R_ext.
+
+Choosing R_ext
+~~~~~~~~~~~~~~
+
+The loop sets the replica's gm so that gm times R_ext equals a ratio of on-chip resistors. R_ext
+therefore sets the gain: a larger R_ext gives a smaller gm and a lower code. The design is
+centred for 1.87 kohm, where the code lands at 4 to 23 over the corners and mismatch samples
+against a range of 0 to 31. The sign-off corners take R_ext 1% high at the slow corners and 1%
+low at the fast one. Use a 1% part with a low temperature coefficient (thin film), since
+the gain follows R_ext's drift after the calibration. Keep the rext pin's total capacitance
+under 2 pF, because each trial allows two clock periods for the pin to settle. Any other value
+of R_ext is outside what was verified.
+
+Electrical characteristics
+--------------------------
+
+The table is made by ``fillband/datasheet.py`` from the whole sign-off run named in it. Least
+and greatest are taken over the four corners and, for rows with mismatch samples, over the 8
+samples of each corner. The tt column is the typical corner (its nominal run, or the mean of its
+samples for rows judged on samples only). Source says what was simulated: the transistors with
+lna_core extracted from its layout (capacitance only) and the other blocks from their schematics
+with junction areas and estimated wire loads; the Verilog-A model; the RTL in Icarus; or the
+routed layout of sar_cal from the OpenROAD flow.
+
+.. include:: datasheet_figures.rst
+
+Curves
+------
+
+Every curve below is from the same whole sign-off run, with lna_core extracted, and each
+picture names it.
+
+.. image:: datasheet_gain_noise.png
+
+.. image:: datasheet_match.png
+
+.. image:: datasheet_stability.png
+
+.. image:: datasheet_two_tone.png
+
+The two-tone picture shows the fundamental and the larger IM3 product at the linearity bench's
+two input powers, with lines of slope 1 and 3 through the lower point. The model's swept
+record over a wider power range is in ``doc/dynamic_range.rst``.
+
+.. image:: datasheet_code.png
+
+.. image:: layout.png
+
+Gain spread
+-----------
+
+The calibration holds the gain at 4 GHz within 1.25 dB over the four corners (13.81 to 15.06
+dB, limit 1.5 dB). With the code fixed at mid-scale (16) the same corners spread 4.53 dB, from
+13.06 dB at ss_hot to 17.59 dB at ff_cold, so the calibration removes about three quarters of
+the spread. The fast corner stays the highest after calibration, because the fixed share of
+stage 2's current and the follower do not follow the code.
+
+Over mismatch, each corner was run with 8 fixed-seed samples. The calibration finds its code
+again in every sample, so what is left is the mismatch that the replica does not share with the
+amplifier.
+
+.. include:: datasheet_spread.rst
+
+The calibrated code stays within 4 to 23 over every corner and sample, at least 4 codes from
+either rail (the code picture above).
+
+Open items
+----------
+
+- S11 is about -4.8 dB in the band at every corner, against the specification's stretch goal of
+  -10 dB. The input is matched by one series resonance (Lg1, Cgs, Ls1). A second-order input
+  network was not tried, because NF at ss_hot has 0.31 dB of margin.
+- The follower sink falls to 4.03 mA (limit 4.3 mA) with fast devices at 85 C and 1.7 V with
+  resistors high, a crossing outside the four corners (``doc/crossings.rst``). Every on-chip
+  reference tried falls there with res_high_po.
+- The model's only nonlinearity is a cubic, so its 1 dB compression point lies 9.6 dB under its
+  intercept by construction. The transistors' own compression was not simulated.
+- The coils are lumped models with Q = 8 at 4 GHz and the pads are 150 fF estimates. Only
+  lna_core is drawn and extracted (capacitance only). The other blocks are simulated from their
+  schematics with estimated wire loads.
+- Power at tt is 19.72 mW against 20 mW, so the margin is 1.4%.

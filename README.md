@@ -34,8 +34,9 @@ pin crosses into the analog blocks through a kit standard cell (sky130_fd_sc_hd_
 ## Running it
 
 Two commands do all the set-up and the two main jobs on a fresh machine with the EDA tools of
-this project (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout, the sky130A
-kit under `$PDK_ROOT`, and the sign-off command `signoff`):
+this project (ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout, OpenVAF, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and the
+sign-off command `signoff`):
 
 ```
 make chain     # the whole circuit at typical: start-up, calibration by the RTL, a 4 GHz tone
@@ -43,8 +44,11 @@ make test      # the tests of the measurement code
 ```
 
 Both install the Python packages of `requirements.txt` first and build the netlists, the RTL and
-the core's layout. `make signoff` runs the whole sign-off, `make poles` the pole study of stage 1
-and `make crossings` the record of `doc/crossings.rst`. `.ci/run` is what CI runs: it installs
+the core's layout and compile the Verilog-A model. `make signoff` runs the whole sign-off,
+`make poles` the pole study of stage 1, `make crossings` the record of `doc/crossings.rst`,
+`make dynamic-range` the model's record of `doc/dynamic_range.rst`, `make flow` the OpenROAD
+flow of the calibration logic, and `make datasheet-figures` the pictures and the table of
+`doc/datasheet.rst` from the last whole sign-off run. `.ci/run` is what CI runs: it installs
 what it uses, builds, runs `make test`, runs `signoff run` whole on every configuration in
 `signoff/` (`fillband.toml` for the IP, `lna_core.toml` for the drawn core) and prints the open
 items of `signoff/pending`.
@@ -90,47 +94,58 @@ use.
 
 ## Results
 
-All figures below come from the whole sign-off run of `.ci/run` in a clean clone of the commit
-before the one that added this table (the same design and benches). lna_core is simulated
-extracted from its layout (capacitance only); the other blocks are simulated from their xschem
-netlists with junction areas and estimated wire loads, so the sign-off tool labels the rows
+All figures below come from one whole sign-off run of `signoff/fillband.toml` on the design of
+this commit (`signoff run`, the run that also made the datasheet's figures). lna_core is
+simulated extracted from its layout (capacitance only); the other blocks are simulated from their
+xschem netlists with junction areas and estimated wire loads, so the sign-off tool labels the rows
 "schematic". Coils are lumped with Q = 8 at 4 GHz. S21, ripple, NF, S11, K and |delta| are after
-calibration by the RTL at the code shown. Rows with 8 mismatch samples give the worst sample.
+calibration by the RTL at the code shown. Rows with 8 mismatch samples give the worst sample. The
+model rows are the Verilog-A model fitted at each corner from that corner's transistor runs.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | Calibrated code (plain, chopped) | rf | 16 (16, 16) | 20 (20, 20) | 19 (19, 19) | 4 (4, 4) | |
 | Code over 8 samples | rf | 14 to 17 | 18 to 23 | 16 to 21 | 4 to 5 | 3 to 28 |
-| S21 in band, least (dB) | rf | 13.63 | 13.03 | 13.46 | 13.69 | >= 10 |
-| Ripple (dB) | rf | 0.65 | 1.09 | 0.92 | 1.07 | <= 2.5 |
-| NF, greatest in band (dB) | rf | 4.36 | 5.21 | 4.05 | 3.50 | <= 5.5 |
-| S11, greatest in band (dB) | rf | -4.83 | -4.94 | -4.94 | -4.95 | <= -10 (stretch) |
-| K, least 0.05 to 20 GHz, 8 samples | rf | 83.6 | 80.0 | 88.2 | 71.1 | > 1 |
+| S21 in band, least (dB) | rf | 13.94 | 13.16 | 13.75 | 14.93 | >= 10 |
+| Ripple (dB) | rf | 0.44 | 1.02 | 0.76 | 0.30 | <= 2.5 |
+| NF, greatest in band (dB) | rf | 4.33 | 5.19 | 4.02 | 3.42 | <= 5.5 |
+| S11, greatest in band (dB) | rf | -4.81 | -4.93 | -4.92 | -4.90 | <= -10 (stretch) |
+| K, least 0.1 to 20 GHz, 8 samples | rf | 78.5 | 77.8 | 82.2 | 60.3 | > 1 |
 | abs(delta), greatest, 8 samples | rf | 0.901 | 0.914 | 0.909 | 0.886 | < 1 |
-| Ring ratio after a kick, 8 samples | rf | 1.9e-7 | 2.5e-7 | 2.4e-7 | 1.3e-7 | <= 1 |
-| Ring tail, 8 samples | rf | 1.6e-11 | 1.8e-11 | 1.7e-11 | 9.8e-12 | <= 0.01 |
-| S21 at 4 GHz (dB) | rf | 14.28 | 13.78 | 14.14 | 14.75 | >= 10, spread <= 1.5 |
-| S21 at 4 GHz over 8 samples (dB) | rf | 13.93 to 14.55 | 13.67 to 14.32 | 13.89 to 14.52 | 14.76 to 15.46 | |
-| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.19 | 0.21 | 0.19 | 0.26 | <= 0.3 |
-| S21 at 4 GHz, code 16 (dB) | rf | 14.28 | 12.99 | 13.55 | 17.54 | printed |
+| Ring ratio after a kick, 8 samples | rf | 1.9e-7 | 2.5e-7 | 2.4e-7 | 1.2e-7 | <= 1 |
+| Ring tail, 8 samples | rf | 1.6e-11 | 1.8e-11 | 1.8e-11 | 1.1e-11 | <= 0.01 |
+| S21 at 4 GHz (dB) | rf | 14.35 | 13.81 | 14.21 | 15.06 | >= 10, spread <= 1.5 |
+| S21 at 4 GHz over 8 samples (dB) | rf | 14.01 to 14.62 | 13.70 to 14.33 | 13.97 to 14.57 | 15.07 to 15.67 | |
+| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.18 | 0.20 | 0.18 | 0.22 | <= 0.3 |
+| S21 at 4 GHz, code 16 (dB) | rf | 14.35 | 13.06 | 13.65 | 17.59 | printed |
 | Follower sink (mA) | rf | 5.13 | 4.58 | 4.64 | 5.93 | >= 4.3 |
-| Follower sink, least of 8 samples (mA) | rf | 5.00 | 4.47 | 4.50 | 5.77 | >= 4.3 |
-| IIP3 (dBm) | linearity | -9.81 | -9.53 | -10.23 | refused, -12.44 | >= -12 |
-| Chain gain at 4 GHz (dB) | chain | 14.49 | 13.59 | 13.80 | 15.37 | >= 10 |
-| Power after calibration (mW) | chain | 19.47 | 17.73 | 15.51 | 19.39 | <= 20 at tt |
+| Follower sink, least of 8 samples (mA) | rf | 4.99 | 4.47 | 4.50 | 5.77 | >= 4.3 |
+| IIP3 (dBm) | linearity | -9.53 | -9.55 | -10.00 | -11.06 | >= -12 |
+| Chain gain at 4 GHz (dB) | chain | 14.54 | 13.61 | 13.87 | 15.61 | >= 10 |
+| Power after calibration (mW) | chain | 19.72 | 17.84 | 15.75 | 20.07 | <= 20 at tt |
+| cal_error after calibration | chain | 0 | 0 | 0 | 0 | 0 |
+| cal_error with R_ext open | chain_open | 1 | 1 | 1 | 1 | 1 |
 | Start-up, iref over forced-on | startup | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
-| Phase margin of bias_ref's loop (deg) | bias_loop | 88.1 | 88.4 | 88.5 | 87.7 | >= 45 |
+| Phase margin of bias_ref's loop (deg) | bias_loop | 88.0 | 88.3 | 88.5 | 87.6 | >= 45 |
 | Full scale at the comparator (mV) | calib | 1013 | 949 | 964 | 999 | >= 300 |
 | Comparator trip offset (mV) | calib | -0.87 | 0.01 | 0.20 | -0.95 | printed |
+| Model against transistors, S21 at 4 GHz (dB) | model | 0.021 | 0.023 | 0.023 | 0.022 | <= 0.5 |
+| Model's least S21 in band (dB) | model | 13.95 | 13.17 | 13.76 | 14.93 | >= 10 |
+| Model's SFDR in 1 MHz (dB) | model | 66.55 | 65.93 | 66.61 | 66.28 | >= 60 (stretch) |
+| Model's pole pairs (GHz, Q) | model | 2.99, 1.47 and 5.58, 3.06 | 3.04, 1.44 and 5.42, 3.51 | 3.00, 1.47 and 5.45, 3.46 | 2.96, 1.57 and 5.79, 3.37 | |
 
-The calibrated S21 at 4 GHz spreads 0.97 dB over the four corners (1.5 dB allowed), against
-4.55 dB with the code fixed at 16. Over the corners and their 8 mismatch samples together it
-spans 13.67 to 15.46 dB, 1.79 dB. At ff_cold the two-power intercept fit is refused, because the
-IM3 slope between -33 and -27 dBm per tone is 2.06; the worse point intercept there is -12.44 dBm
-(`doc/failures.rst`). At fast, 85 C and 1.7 V the full scale is 831 mV (own row
-`cal_fullscale_fast_hot`). `doc/crossings.rst` records the four crossings outside the corners,
-where every figure holds except the follower sink with fast devices, 85 C, 1.7 V and high
-resistors (4.03 mA), which is listed in `signoff/pending`.
+The calibrated S21 at 4 GHz spreads 1.25 dB over the four corners (1.5 dB allowed), against
+4.53 dB with the code fixed at 16. Over the corners and their 8 mismatch samples together it
+spans 13.70 to 15.67 dB. At fast, 85 C and 1.7 V the full scale is 831 mV (own row
+`cal_fullscale_fast_hot`). The logic's rows give no failure in 270 cases of the self-checking
+testbench and no unknown output after reset. The routed sar_cal has 33.0 ns of setup slack and
+0.21 ns of hold slack over the slow and fast corners with the 5% derate, and no routing or
+antenna violation. Every planted fault (start-up injector, rounding bit of sar_cal, doubled Ls3,
+and the layout fault of `lna_core.toml`) is caught. `doc/datasheet.rst` holds the table of every
+row with its least, typical and greatest figure and its source, and the curves.
+`doc/crossings.rst` records the four crossings outside the corners, where every figure holds
+except the follower sink with fast devices, 85 C, 1.7 V and high resistors, which is listed in
+`signoff/pending`.
 
 No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
@@ -187,6 +202,27 @@ the drains held at 1.1 V (`benches/core_replica.sp`, extracted, from that run).
 The core measures 25,747 um2 with 1,352 fF of extracted wiring capacitance. In
 `signoff/fillband.toml` the core is simulated extracted (capacitance only), so every figure of
 the results table above that comes from a bench through lna_core is an extracted one.
+
+## Behavioural model
+
+`model/fillband_lna.va` is a Verilog-A model of the calibrated amplifier, compiled by OpenVAF
+into `build/model/fillband_lna.osdi` (`make all`) and loaded by ngspice. It has two 50 ohm
+ports, a white input noise voltage `en`, a cubic `x - c3 x^3` at the input, and two biquad
+sections whose states are written with `ddt`, so it holds two complex pole pairs and a
+numerator of fourth order. Every value is an instance parameter.
+
+The `model` bench (`fillband/model.py`) fits it at each corner from that corner's own runs. It
+calibrates with the RTL as the rf bench does, then runs S parameters, noise and one two-tone
+transient at -33 dBm per tone on the transistors at the found code. The pole pairs and the
+numerator are fitted to S21 over 2.6 to 5.6 GHz after a pure delay is taken out (two pole pairs
+cannot carry the amplifier's phase, and the model has no delay, which moves no magnitude). `en`
+is sized to the transistors' worst NF in the band, and `c3` is set from their point intercept.
+The compiled model is then run in ngspice for S21, noise and two tones, and the bench prints
+`s21_err_db` (row model_match), `sfdr_db` (stretch row sfdr) and the fitted parameters. The own
+row `model_s21_band` holds the model's least S21 in the band to the specification's 10 dB. The
+planted fault `tests/faults/stage2_degeneration_doubled.patch` doubles Ls3, and that row fails
+at every corner. `make dynamic-range` sweeps the fitted model at each corner into
+`doc/dynamic_range.rst`.
 
 ## Calibration logic
 
