@@ -187,8 +187,11 @@ def spread_table(spec):
     return "\n".join(lines) + "\n"
 
 
-def footer(figure, run_name):
+def finish(figure, axes, run_name):
+    for axis in axes:
+        axis.grid(alpha=0.3)
     figure.text(0.01, 0.01, run_name, fontsize=7, color="dimgray")
+    return figure
 
 
 def shade_band(axis):
@@ -208,10 +211,7 @@ def gain_and_noise(spec, run_name, temps):
     noise.axhline(5.5, color="gray", linestyle=":")
     shade_band(gain)
     gain.legend(fontsize=8)
-    for axis in (gain, noise):
-        axis.grid(alpha=0.3)
-    footer(figure, run_name)
-    return figure
+    return finish(figure, (gain, noise), run_name)
 
 
 def matching(spec, run_name):
@@ -223,9 +223,7 @@ def matching(spec, run_name):
     axis.set(xlim=(1, 8), ylim=(-30, 0), xlabel="Frequency (GHz)", ylabel="dB", title="Input and output match")
     shade_band(axis)
     axis.legend(fontsize=6, ncol=2)
-    axis.grid(alpha=0.3)
-    footer(figure, run_name)
-    return figure
+    return finish(figure, (axis,), run_name)
 
 
 def stability(spec, run_name):
@@ -241,10 +239,7 @@ def stability(spec, run_name):
     rollett_k.set(xlim=(0.1, 20), xlabel="Frequency (GHz)", ylabel="K", title="Rollett K")
     delta.set(xlim=(0.1, 20), ylim=(0, 1.1), xlabel="Frequency (GHz)", ylabel="|delta|", title="|delta|")
     rollett_k.legend(fontsize=8)
-    for axis in (rollett_k, delta):
-        axis.grid(alpha=0.3)
-    footer(figure, run_name)
-    return figure
+    return finish(figure, (rollett_k, delta), run_name)
 
 
 def two_tone(spec, run_name):
@@ -262,9 +257,7 @@ def two_tone(spec, run_name):
     axis.set(xlim=(-45, 0), ylim=(-120, 20), xlabel="Input power per tone (dBm)", ylabel="Output power (dBm)",
              title="Two tones at 3.95 and 4.05 GHz")
     axis.legend(fontsize=8, title="dots fundamental, squares IM3", title_fontsize=7)
-    axis.grid(alpha=0.3)
-    footer(figure, run_name)
-    return figure
+    return finish(figure, (axis,), run_name)
 
 
 def code_spread(spec, run_name):
@@ -275,9 +268,7 @@ def code_spread(spec, run_name):
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.axhspan(3, 28, color="0.92", zorder=0)
     axis.set(ylim=(0, 31), ylabel="Calibrated code", title="Code over corners and mismatch samples")
-    axis.grid(alpha=0.3)
-    footer(figure, run_name)
-    return figure
+    return finish(figure, (axis,), run_name)
 
 
 def main():
