@@ -3,7 +3,7 @@ Crossings
 
 The blocks' shortest benches were run once at the crossings of the specification's ranges that lie
 outside the four corners, by ``make crossings`` (``fillband/crossings.py``) at commit
-1e86110, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).
+fdd328f with uncommitted changes, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).
 R_ext is 1% high with slow devices and 1% low with fast ones.
 
 ss_cold_1v9_high
@@ -22,13 +22,13 @@ Slow devices, cold, 1.9 V, resistors and capacitors high.
      - 1056.9
    * - calib
      - code0_mv
-     - -768.85
+     - -768.83
    * - calib
      - code31_mv
      - 288.02
    * - calib
      - trip_offset_mv
-     - 0.26397
+     - 0.26419
    * - startup
      - iref_ratio
      - 1
@@ -43,31 +43,31 @@ Slow devices, cold, 1.9 V, resistors and capacitors high.
      - 17
    * - rf
      - s21_min_db
-     - 13.459
+     - 13.781
    * - rf
      - ripple_db
-     - 0.89474
+     - 0.71834
    * - rf
      - nf_max_db
-     - 4.0398
+     - 4.0061
    * - rf
      - s21_4g_db
-     - 14.09
+     - 14.172
    * - rf
      - k_min
-     - 92.56
+     - 84.942
    * - rf
      - delta_max
      - 0.90704
    * - rf
      - ring_ratio
-     - 2.3322e-07
+     - 2.3312e-07
    * - rf
      - ring_tail
-     - 1.5856e-11
+     - 1.7069e-11
    * - rf
      - sink_ma
-     - 4.736
+     - 4.7357
 
 ff_hot_1v7_high
 ---------------
@@ -82,16 +82,16 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors high.
      - Value
    * - calib
      - fullscale_mv
-     - 719.79
+     - 719.78
    * - calib
      - code0_mv
-     - -702.62
+     - -702.61
    * - calib
      - code31_mv
      - 17.173
    * - calib
      - trip_offset_mv
-     - 0.31106
+     - 0.31123
    * - startup
      - iref_ratio
      - 0.99998
@@ -106,31 +106,31 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors high.
      - 29
    * - rf
      - s21_min_db
-     - 12.397
+     - 12.358
    * - rf
      - ripple_db
-     - 1.737
+     - 1.7209
    * - rf
      - nf_max_db
-     - 5.0268
+     - 5.0399
    * - rf
      - s21_4g_db
-     - 13.753
+     - 13.734
    * - rf
      - k_min
-     - 99.46
+     - 101.58
    * - rf
      - delta_max
      - 0.90807
    * - rf
      - ring_ratio
-     - 2.5093e-07
+     - 2.5e-07
    * - rf
      - ring_tail
-     - 1.9026e-11
+     - 1.8282e-11
    * - rf
      - sink_ma
-     - 4.0333
+     - 4.0335
 
 ff_hot_1v7_low
 --------------
@@ -154,7 +154,7 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors low.
      - 150.09
    * - calib
      - trip_offset_mv
-     - -1.432
+     - -1.4319
    * - startup
      - iref_ratio
      - 0.99998
@@ -169,31 +169,31 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors low.
      - 17
    * - rf
      - s21_min_db
-     - 12.995
+     - 13.033
    * - rf
      - ripple_db
-     - 1.005
+     - 1.0353
    * - rf
      - nf_max_db
-     - 4.8847
+     - 4.8683
    * - rf
      - s21_4g_db
-     - 13.862
+     - 13.894
    * - rf
      - k_min
-     - 97.78
+     - 95.242
    * - rf
      - delta_max
      - 0.89045
    * - rf
      - ring_ratio
-     - 1.3779e-07
+     - 1.4091e-07
    * - rf
      - ring_tail
-     - 1.4472e-11
+     - 1.4023e-11
    * - rf
      - sink_ma
-     - 5.7536
+     - 5.7533
 
 ss_cold_1v7_low
 ---------------
@@ -211,16 +211,16 @@ Slow devices, cold, 1.7 V, resistors and capacitors low.
      - 996
    * - calib
      - code0_mv
-     - -653.6
+     - -653.59
    * - calib
      - code31_mv
      - 342.4
    * - calib
      - trip_offset_mv
-     - -0.026266
+     - -0.026265
    * - startup
      - iref_ratio
-     - 0.99997
+     - 0.99998
    * - startup
      - idac_ua
      - 15.07
@@ -232,28 +232,28 @@ Slow devices, cold, 1.7 V, resistors and capacitors low.
      - 12
    * - rf
      - s21_min_db
-     - 12.942
+     - 13.609
    * - rf
      - ripple_db
-     - 1.5732
+     - 1.0832
    * - rf
      - nf_max_db
-     - 4.0323
+     - 3.9762
    * - rf
      - s21_4g_db
-     - 13.991
+     - 14.156
    * - rf
      - k_min
-     - 89.821
+     - 78.771
    * - rf
      - delta_max
      - 0.88671
    * - rf
      - ring_ratio
-     - 1.3034e-07
+     - 1.2801e-07
    * - rf
      - ring_tail
-     - 1.1408e-11
+     - 1.2508e-11
    * - rf
      - sink_ma
-     - 6.5502
+     - 6.5491

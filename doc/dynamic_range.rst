@@ -2,7 +2,7 @@ Dynamic range
 =============
 
 The figures below are the Verilog-A model's (``model/fillband_lna.va``), not the transistors'.
-They were made by ``make dynamic-range`` (``fillband/dynamic_range.py``) at commit c2eef19.
+They were made by ``make dynamic-range`` (``fillband/dynamic_range.py``) at commit e43aa82 with uncommitted changes.
 At each corner the model bench found the calibrated code with the RTL, simulated the transistors
 at that code (lna_core extracted, the other blocks schematic) and fitted the model to them. The
 fitted model was then swept in ngspice.
@@ -32,29 +32,29 @@ tt
    * - Calibrated code
      - 16
    * - Pole pair 1 (GHz, Q)
-     - 3.046, 1.44
+     - 2.993, 1.47
    * - Pole pair 2 (GHz, Q)
-     - 5.584, 2.99
+     - 5.583, 3.06
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.582
+     - 0.579
    * - Cubic coefficient (1/V^2)
-     - 127.7
+     - 119.6
    * - S21 at 4 GHz, model and transistors (dB)
-     - 14.26, 14.28
+     - 14.33, 14.35
    * - NF, greatest in band, model and transistors (dB)
-     - 4.37, 4.36
+     - 4.34, 4.33
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -9.81
+     - -9.53
    * - Input noise floor in 1 MHz (dBm)
-     - -109.56
+     - -109.59
    * - 1 dB compression point (dBm)
-     - -19.44
+     - -19.13
    * - IIP3 from the sweep (dBm)
-     - -9.93
+     - -9.64
    * - SFDR in 1 MHz (dB)
-     - 66.42
+     - 66.63
    * - SFDR printed by the model bench (dB)
-     - 66.33
+     - 66.55
 
 ss_hot
 ------
@@ -67,29 +67,29 @@ ss_hot
    * - Calibrated code
      - 20
    * - Pole pair 1 (GHz, Q)
-     - 3.066, 1.44
+     - 3.039, 1.44
    * - Pole pair 2 (GHz, Q)
-     - 5.416, 3.46
+     - 5.418, 3.51
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.674
+     - 0.673
    * - Cubic coefficient (1/V^2)
-     - 116.3
+     - 114.5
    * - S21 at 4 GHz, model and transistors (dB)
-     - 13.76, 13.78
+     - 13.79, 13.81
    * - NF, greatest in band, model and transistors (dB)
-     - 5.23, 5.21
+     - 5.21, 5.19
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -9.43
+     - -9.36
    * - Input noise floor in 1 MHz (dBm)
-     - -108.46
+     - -108.48
    * - 1 dB compression point (dBm)
-     - -19.00
+     - -18.94
    * - IIP3 from the sweep (dBm)
-     - -9.53
+     - -9.46
    * - SFDR in 1 MHz (dB)
-     - 65.95
+     - 66.01
    * - SFDR printed by the model bench (dB)
-     - 65.88
+     - 65.93
 
 ss_cold
 -------
@@ -102,29 +102,29 @@ ss_cold
    * - Calibrated code
      - 19
    * - Pole pair 1 (GHz, Q)
-     - 3.060, 1.46
+     - 3.001, 1.47
    * - Pole pair 2 (GHz, Q)
-     - 5.443, 3.37
+     - 5.448, 3.46
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.550
+     - 0.547
    * - Cubic coefficient (1/V^2)
-     - 140.1
+     - 132.8
    * - S21 at 4 GHz, model and transistors (dB)
-     - 14.11, 14.14
+     - 14.19, 14.21
    * - NF, greatest in band, model and transistors (dB)
-     - 4.07, 4.05
+     - 4.03, 4.02
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -10.23
+     - -10.00
    * - Input noise floor in 1 MHz (dBm)
-     - -110.14
+     - -110.17
    * - 1 dB compression point (dBm)
-     - -19.82
+     - -19.60
    * - IIP3 from the sweep (dBm)
-     - -10.36
+     - -10.12
    * - SFDR in 1 MHz (dB)
-     - 66.52
+     - 66.70
    * - SFDR printed by the model bench (dB)
-     - 66.43
+     - 66.61
 
 ff_cold
 -------
@@ -137,29 +137,29 @@ ff_cold
    * - Calibrated code
      - 4
    * - Pole pair 1 (GHz, Q)
-     - 3.155, 1.43
+     - 2.964, 1.57
    * - Pole pair 2 (GHz, Q)
-     - 5.789, 3.04
+     - 5.787, 3.37
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.492
+     - 0.484
    * - Cubic coefficient (1/V^2)
-     - 234.1
+     - 169.4
    * - S21 at 4 GHz, model and transistors (dB)
-     - 14.73, 14.75
+     - 15.04, 15.06
    * - NF, greatest in band, model and transistors (dB)
-     - 3.52, 3.50
+     - 3.42, 3.42
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -12.44
+     - -11.06
    * - Input noise floor in 1 MHz (dBm)
-     - -110.73
+     - -110.81
    * - 1 dB compression point (dBm)
-     - -22.01
+     - -20.65
    * - IIP3 from the sweep (dBm)
-     - -12.67
+     - -11.22
    * - SFDR in 1 MHz (dB)
-     - 65.37
+     - 66.39
    * - SFDR printed by the model bench (dB)
-     - 65.21
+     - 66.28
 
 The model bench reads its intercept from -33 and -27 dBm per tone, where the cubic already
 compresses the tones a little, so its SFDR lies slightly under the one of the sweep.

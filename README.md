@@ -143,9 +143,12 @@ testbench and no unknown output after reset. The routed sar_cal has 33.0 ns of s
 antenna violation. Every planted fault (start-up injector, rounding bit of sar_cal, doubled Ls3,
 and the layout fault of `lna_core.toml`) is caught. `doc/datasheet.rst` holds the table of every
 row with its least, typical and greatest figure and its source, and the curves.
-`doc/crossings.rst` records the four crossings outside the corners, where every figure holds
-except the follower sink with fast devices, 85 C, 1.7 V and high resistors, which is listed in
-`signoff/pending`.
+`doc/crossings.rst` records the four crossings outside the corners (`make crossings` on this
+design). Every figure of the specification holds there. Two of the project's own margins do not,
+both with fast devices at 85 C and 1.7 V with high resistors: the follower sink gives 4.03 mA
+(own limit 4.3 mA, listed in `signoff/pending`), and the code reaches 29, inside the 3-code margin
+that the own row code_range keeps at the four corners, with both conversions at 29 and S21 at
+least 12.36 dB in the band.
 
 No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
