@@ -213,9 +213,12 @@ Open items
 - S11 is about -4.8 dB in the band at every corner, against the specification's stretch goal of
   -10 dB. The input is matched by one series resonance (Lg1, Cgs, Ls1). A second-order input
   network was not tried, because NF at ss_hot has 0.31 dB of margin.
-- The follower sink falls to 4.03 mA (limit 4.3 mA) with fast devices at 85 C and 1.7 V with
-  resistors high, a crossing outside the four corners (``doc/crossings.rst``). Every on-chip
-  reference tried falls there with res_high_po.
+- With fast devices at 85 C and 1.7 V with resistors high, a crossing outside the four corners
+  (``doc/crossings.rst``), the follower sink falls to 4.03 mA against the design's own 4.3 mA,
+  and the code reaches 29, two codes from the top. Every figure of the specification still holds
+  there (S21 at least 12.36 dB in the band, NF 5.04 dB). Every on-chip reference tried for the
+  sink falls there with res_high_po.
+- Power at ff_cold is 20.07 mW. The specification bounds power at typical only.
 - The model's only nonlinearity is a cubic, so its 1 dB compression point lies 9.6 dB under its
   intercept by construction. The transistors' own compression was not simulated.
 - The coils are lumped models with Q = 8 at 4 GHz and the pads are 150 fF estimates. Only
