@@ -255,8 +255,10 @@ metrics.
 
 ## Run time
 
-CPU time of each bench in the whole sign-off run of the results table, from the CI log
-(`fillband.bench_times`, each single-threaded run's wall time summed): rf 63.5 min (36 runs),
-linearity 16.7 min, calib 11.2 min, chain 6.0 min, startup 2.4 min and bias_loop 0.2 min. The
-sign-off of `fillband.toml` took 838 s on 8 cores, its planted fault 27 s of that, and the
-sign-off of `lna_core.toml` 15 s. The whole of `.ci/run` took about 16 minutes.
+CPU time of each bench in the whole sign-off run of the results table (`python3 -m
+fillband.bench_times`, each run's wall time summed, which stands for CPU time because every
+ngspice run is single-threaded): rf 71.5 min (36 runs), linearity 17.2 min, calib 13.0 min, model
+10.1 min, chain 6.7 min, chain_open 3.5 min, startup 3.1 min, flow 3.1 min of wall time on two
+threads, bias_loop 0.2 min and logic under a second. On 8 cores the sign-off of `fillband.toml`
+took 1,251 s (the rows 1,045 s and the three planted faults 206 s), and the sign-off of
+`lna_core.toml` 25 s.
