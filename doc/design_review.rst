@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work in three independent reads, each by hand calculation
 and with no simulation. The eleven faults below were folded into the plan. A second reading of
 the plan and the specification added the three cases R1 to R3. The table gives, for each, the
-failing case, its severity, the fix, and the test or run that now covers it. "Later" marks a
-part that is not built yet; its row stays in ``signoff/pending``.
+failing case, its severity, the fix, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -59,7 +58,8 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - A comparator on the free-running clock reads each bit too early or at its reset level.
      - medium
      - sar_cal strobes the comparator once per bit after a two-period hold; an SR latch holds q.
-     - Chain bench (code away from both rails); the logic bench is later.
+     - Chain bench (code away from both rails); row logic_bench checks one strobe per bit after
+       the two-period hold at every clock edge.
    * - DR8
      - IIP3 budgeted on the follower alone; at ff_cold the follower current follows a low code.
      - medium
@@ -70,7 +70,8 @@ part that is not built yet; its row stays in ``signoff/pending``.
      - The noise budget left out the stage-1 load and M1's real width.
      - medium
      - No gate-source MIM; stage 1 carries most of the gain.
-     - Row nf at four corners; the README gives the .noise contributions at tt.
+     - Row nf at four corners. The README gives the .noise contributions at tt from the first RF
+       path, which were not rerun on the present design.
    * - DR10
      - Ls1's DC drop runs M1 below the replica's current density; sense string current mismatch
        flows into VB.
