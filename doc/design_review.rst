@@ -70,8 +70,7 @@ failing case, its severity, the fix, and the test or run that now covers it.
      - The noise budget left out the stage-1 load and M1's real width.
      - medium
      - No gate-source MIM; stage 1 carries most of the gain.
-     - Row nf at four corners. The README gives the .noise contributions at tt from the first RF
-       path, which were not rerun on the present design.
+     - Row nf at four corners. The README gives the .noise contributions at tt.
    * - DR10
      - Ls1's DC drop runs M1 below the replica's current density; sense string current mismatch
        flows into VB.

@@ -154,22 +154,25 @@ No poly shunt sits across a gain-stage load. The one resistor shunt in the signa
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
 which holds abs(delta) under 1 at 50 MHz where both coupling capacitors are open.
 
-Output noise at 3.9 to 4.1 GHz at tt, code 20, by source, from the first RF path (rf bench's
-noise deck rerun with per-device output, schematic, before the 2 nH gate coils, the Ls3 change
-and the drawn core). It has not been rerun on the present design.
+Output noise at 3.9 to 4.1 GHz at tt, code 16, by source: the rf bench's noise deck with
+per-device output (ngspice's integrated noise over 3.9 to 4.1 GHz), run once on the schematic of
+lna_core (`signoff sim signoff/fillband.toml rf --corner tt --schematic`) so that each device
+keeps its name. The extracted core splits M1 and the replicas into units, so its shares were not
+taken.
 
 | Source | Share |
 |---|---|
-| 50 ohm source | 48.3% |
-| Lg1 coil loss | 14.8% |
-| M1 | 9.9% |
+| 50 ohm source | 48.5% |
+| Lg1 coil loss | 14.9% |
+| M1 | 9.0% |
 | M4 | 6.5% |
-| M4 gate damping resistor | 4.8% |
-| M2 | 4.0% |
-| Ls1 coil loss | 1.7% |
-| M2 gate damping resistor | 1.5% |
-| Follower M5 | 1.4% |
-| the rest | 7.1% |
+| M4 gate damping resistor | 6.4% |
+| M2 | 2.9% |
+| Follower sink M6 | 1.7% |
+| Follower M5 | 1.7% |
+| Ls1 coil loss | 1.6% |
+| M2 gate damping resistor | 1.6% |
+| the rest | 5.2% |
 
 `doc/poles.rst` and `doc/poles.png` (made by `make poles`) show pole converging in stage 1 from
 rational fits of its AC response. With the transformer coupled, the CG gate coil pulls the
