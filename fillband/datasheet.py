@@ -61,7 +61,7 @@ def two_tone_points(spec, corner):
         run = rawfile.plot(run_file(spec, "linearity", corner, f"two_tone_{index}.raw"), "Transient")
         keep = run["time"] >= linearity.SETTLE
         lines = measure.two_tone(run["time"][keep], run["v(rf_out)"][keep], *linearity.TONES)
-        dbm = {name: 10 * np.log10(value ** 2 / 100 / 1e-3) for name, value in lines.items()}
+        dbm = {name: float(measure.line_dbm(value)) for name, value in lines.items()}
         points.append((power, dbm["low"], max(dbm["im3_low"], dbm["im3_high"])))
     return np.array(points)
 

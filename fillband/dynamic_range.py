@@ -9,7 +9,6 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -60,13 +59,9 @@ def parameters(printed):
 
 # SWEEPS OF THE MODEL
 
-def emf(power_dbm):
-    return np.sqrt(8 * model.SOURCE_OHMS * 1e-3 * 10 ** (power_dbm / 10))
-
-
 def one_tone_dbm(corner, values, power_dbm, step):
     spice.run(corner, step, spice.template("one_tone.sp", **model.instance(values), RAW=f"{step}.raw",
-                                           AMPLITUDE=f"{emf(power_dbm):.6g}", FREQ=rf.CENTRE, STOP=SETTLE + RECORD), cells=False)
+                                           AMPLITUDE=f"{measure.emf_amplitude(power_dbm, model.SOURCE_OHMS):.6g}", FREQ=rf.CENTRE, STOP=SETTLE + RECORD), cells=False)
     run = rawfile.plot(corner.folder / f"{step}.raw", "Transient")
     keep = run["time"] >= SETTLE
     grid, even = measure.uniform(run["time"][keep], run["v(rf_out)"][keep], 2e-12)

@@ -1,7 +1,5 @@
 """The linearity bench: calibration with the RTL, then two-tone runs at two input powers."""
 
-import numpy as np
-
 from fillband import calibration, measure, rawfile, spice
 
 TONES = (3.95e9, 4.05e9)
@@ -10,9 +8,14 @@ SETTLE, RECORD = 5e-9, 20e-9  # the record holds two periods of the 100 MHz spac
 
 
 def lines_at(corner, code, power_dbm, step):
-    amplitude = np.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
-    spice.run(corner, step, spice.template("two_tone.sp", **calibration.held(code), RAW=f"{step}.raw", AMPLITUDE=f"{amplitude:.6g}",
-                                           F1=TONES[0], F2=TONES[1], STOP=SETTLE + RECORD))
+    return two_tone_lines(corner, calibration.held(code), power_dbm, step)
+
+
+def two_tone_lines(corner, fields, power_dbm, step, cells=True):
+    """Line amplitudes of one two-tone run of the deck with the given circuit fields (HELD)."""
+    spice.run(corner, step, spice.template("two_tone.sp", **fields, RAW=f"{step}.raw",
+                                           AMPLITUDE=f"{measure.emf_amplitude(power_dbm):.6g}",
+                                           F1=TONES[0], F2=TONES[1], STOP=SETTLE + RECORD), cells=cells)
     run = rawfile.plot(corner.folder / f"{step}.raw", "Transient")
     time = run["time"]
     keep = time >= SETTLE

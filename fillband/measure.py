@@ -210,6 +210,11 @@ def line_dbm(volts, load_ohms=50.0):
     return 10 * np.log10(np.asarray(volts, dtype=float) ** 2 / (2 * load_ohms) / 1e-3)
 
 
+def emf_amplitude(power_dbm, source_ohms=50.0):
+    """Peak EMF in volts of a source that makes the given available power in dBm."""
+    return float(np.sqrt(8 * source_ohms * 1e-3 * 10 ** (power_dbm / 10)))
+
+
 def iip3_from_lines(powers_dbm, lines_per_power, load_ohms=50.0):
     """IIP3 in dBm from the line amplitudes (volts) at each input power; the worse side counts."""
     sides = []
@@ -345,7 +350,6 @@ def fit_check(error, bound=0.02):
     if not error < bound:
         raise MeasureError(f"the rational fit misses the data by {error:.1%}")
     return error
-
 
 
 def quadratic_factors(roots, count):

@@ -99,13 +99,7 @@ def model_noise(corner, values):
 
 
 def model_lines(corner, values, power_dbm, step):
-    amplitude = np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (power_dbm / 10))
-    spice.run(corner, step, spice.template("two_tone.sp", **instance(values), RAW=f"{step}.raw", AMPLITUDE=f"{amplitude:.6g}",
-                                           F1=linearity.TONES[0], F2=linearity.TONES[1],
-                                           STOP=linearity.SETTLE + linearity.RECORD), cells=False)
-    run = rawfile.plot(corner.folder / f"{step}.raw", "Transient")
-    keep = run["time"] >= linearity.SETTLE
-    return measure.two_tone(run["time"][keep], run["v(rf_out)"][keep], *linearity.TONES)
+    return linearity.two_tone_lines(corner, instance(values), power_dbm, step, cells=False)
 
 
 def figures(corner):

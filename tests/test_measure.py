@@ -251,3 +251,9 @@ def test_intercept_takes_the_worse_side_in_both_orders():
 def test_intercept_refuses_compressed_points():
     with pytest.raises(measure.MeasureError):
         measure.intercept([-30, -25], [0, 5], [-60, -55])
+
+
+def test_emf_amplitude_delivers_its_power_to_a_matched_load():
+    assert measure.emf_amplitude(0.0) == pytest.approx(np.sqrt(0.4))
+    assert measure.line_dbm(measure.emf_amplitude(-33.0) / 2) == pytest.approx(-33.0)
+    assert measure.emf_amplitude(-27.0) / measure.emf_amplitude(-33.0) == pytest.approx(10 ** 0.3)
