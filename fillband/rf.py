@@ -38,27 +38,36 @@ def ringdown(corner, code):
     return (*measure.ringing(run["time"], run["v(rf_out)"], 0.0, 10e-9), sink_ma)
 
 
-def figures(corner):
-    code, plain, chopped = calibration.conversions(corner)
+def small_signal(corner, code):
+    """S parameters and noise at a held code: the figures that the resistance run repeats."""
     freq, s = s_parameters(corner, code, "sp")
     s21_db = measure.db20(s[:, 1, 0])
     k, delta = measure.rollett(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
     noise_freq, nf_db = noise(corner, code)
+    return {
+        "s21_min_db": measure.band_min(freq, s21_db, LOW, HIGH),
+        "ripple_db": measure.ripple(freq, s21_db, LOW, HIGH),
+        "nf_max_db": measure.band_max(noise_freq, nf_db, LOW, HIGH),
+        "s11_max_db": measure.band_max(freq, measure.db20(s[:, 0, 0]), LOW, HIGH),
+        "s22_max_db": measure.band_max(freq, measure.db20(s[:, 1, 1]), LOW, HIGH),
+        "k_min": float(np.min(k)),
+        "delta_max": float(np.max(delta)),
+        "s21_4g_db": measure.at(freq, s21_db, CENTRE),
+    }
+
+
+def figures(corner):
+    code, plain, chopped = calibration.conversions(corner)
+    small = small_signal(corner, code)
     mid_freq, mid = s_parameters(corner, MID_CODE, "sp_mid")
     ring_ratio, ring_tail, sink_ma = ringdown(corner, code)
     return {
         "code": code,
         "code_plain": plain,
         "code_chopped": chopped,
-        "s21_min_db": measure.band_min(freq, s21_db, LOW, HIGH),
-        "ripple_db": measure.ripple(freq, s21_db, LOW, HIGH),
-        "nf_max_db": measure.band_max(noise_freq, nf_db, LOW, HIGH),
-        "s11_max_db": measure.band_max(freq, measure.db20(s[:, 0, 0]), LOW, HIGH),
-        "k_min": float(np.min(k)),
-        "delta_max": float(np.max(delta)),
+        **small,
         "ring_ratio": ring_ratio,
         "ring_tail": ring_tail,
-        "s21_4g_db": measure.at(freq, s21_db, CENTRE),
         "sink_ma": sink_ma,
         "s21_4g_mid_db": measure.at(mid_freq, measure.db20(mid[:, 1, 0]), CENTRE),
     }
