@@ -1,43 +1,55 @@
 # SIZES (um), as in build/xschem/lna_core.spice
-set finger 5.0      ;# finger width of the RF devices and the replica
-set m1_nf 48
-set replica_nf 12   ;# each of MRA and MRB
-set unit_nf 2       ;# fingers in one unit of the matched row
+set rf_finger 4.0       ;# M1, MRA and MRB
+set unit_nf 3           ;# fingers in one unit of the matched block
+set m1_units 20
+set replica_units 5     ;# each of MRA and MRB
+set finger 5.0          ;# M2, M3, M4, MCA and MCB
 set m2_nf 27
 set m3_nf 25
 set m4_nf 20
-set cascode_nf 9    ;# MCA and MCB
+set cascode_nf 9        ;# MCA and MCB
 set mb_w 4.0
 set mb_nf 2
 set mb3_w 5.0
 set mb3_nf 1
-set mc_w 4.0        ;# MC1 and MC2
+set mc_w 4.0            ;# MC1 and MC2
 set mc_l 0.5
 set rd2_w 3.3
 set rd4_w 2.04
 set rd_l 1.65
-set rr_w 7.9        ;# RRA and RRB
+set rr_w 7.9            ;# RRA and RRB
 set rr_l 1.65
-set rf_l 85.3       ;# RF1 to RF4, res_high_po 1.41 um wide
+set rf_l 85.3           ;# RF1 to RF4, res_high_po 1.41 um wide
 set rvc_l 56.85
-set mx2_nf 44       ;# gate-oxide capacitor at x2, 5 um fingers
+set mx2_nf 44           ;# gate-oxide capacitor at x2, 5 um fingers
 set mx2_l 0.5
 set cd3_side 15.0
-set cf_side 30.0    ;# CF1 and CF2
+set cf_side 30.0        ;# CF1 and CF2
 set cvc_side 80.0
-set cvc_rows 3      ;# CVC is drawn as cvc_rows x cvc_rows units, above the kit's 30 um limit
+set cvc_rows 3          ;# CVC is drawn as cvc_rows x cvc_rows units, above the kit's 30 um limit
+
+# MATCHED BLOCK (um)
+set finger_pitch 0.48   ;# the kit generator's, at L = 0.15
+set unit_gap 0.6
+set channel 1.8         ;# between the inner gate bars of the two rows
+set g1_pad 3.0          ;# half the length of g1's metal 4 pad
+set centre_strap 2.0    ;# metal 4 straps of s1 and x1
+set rail 1.0            ;# metal 3 rails of the replica
+set rail_gap 0.5
+set cascode_gap 2.0     ;# from the outer rail to MCA and RRA, or MCB and RRB
+set source_link 2.0     ;# metal 3 from a source rail to its resistor, sized for M1's current density
 
 # PLACEMENT (um)
 set device_gap 1.0
-set unit_gap 0.7
 set bus_pitch 0.7
 set passive_gap 3.0
+set bus_order {g1 vss vcm vc vb ib3 g3 x2 d3 vdd}   ;# channel buses, lowest first
 set output build/layout/lna_core.gds
 
 proc um {value} { return [expr {round($value * 200) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
-    box [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+    box [um [expr {min($x0, $x1)}]]um [um [expr {min($y0, $y1)}]]um [um [expr {max($x0, $x1)}]]um [um [expr {max($y0, $y1)}]]um
     paint $layer
 }
 
@@ -72,17 +84,42 @@ proc place {device name x y args} {
     return $box
 }
 
+# GATE BARS
+# At L = 0.15 the generator gives each finger one gate contact, at alternate ends. A poly bar
+# across both ends of the fingers, with two rows of contacts under a metal 1 bar, contacts
+# every finger at both ends. The cell must be flattened first, since a contact may not
+# overlap one in a subcell.
+proc gate_bars {x y w nf left right} {
+    global finger_pitch
+    set x0 [expr {$x + 0.22}]
+    set x1 [expr {$x + 0.55 + $finger_pitch * ($nf - 1)}]
+    foreach {edge sense} [list [expr {$y + 0.44}] -1 [expr {$y + 0.44 + $w}] 1] {
+        foreach {layer near far inset} {poly 0.075 0.8 0 pc 0.19 0.36 0.08 pc 0.55 0.72 0.08 li 0.19 0.74 0 mcon 0.19 0.36 0.08 mcon 0.57 0.74 0.08} {
+            rect $layer [expr {$x0 + $inset}] [expr {$edge + $sense * $near}] [expr {$x1 - $inset}] [expr {$edge + $sense * $far}]
+        }
+        rect m1 $left [expr {$edge + $sense * 0.16}] $right [expr {$edge + $sense * 0.77}]
+    }
+}
+
 # MOS DEVICES
-# Gate contacts alternate between the top and the bottom of the fingers, so both rows are
-# strapped in metal 1 and joined on the left. Gate nets are taken from the top strap.
-proc mos {name w l nf x y} {
+# An RF device gets gate bars at both ends, joined in metal 1 on both sides. Other devices
+# keep the generator's alternating contacts, strapped top and bottom and joined on the left.
+# Gate nets are taken from the top strap.
+proc mos {name w l nf x y rf} {
     global dev
     set box [place sky130_fd_pr__nfet_01v8 $name $x $y w $w l $l nf $nf guard 0]
     lassign $box x0 y0 x1 y1
     set dev($name) [dict create x $x0 y $y0 right $x1 w $w nf $nf pitch [expr {($x1 - $x0 - 0.29) / $nf}]]
-    rect m1 [expr {$x0 - 0.45}] [expr {$y0 + 0.05}] [expr {$x0 - 0.22}] [expr {$y0 + $w + 1.0}]
-    rect m1 [expr {$x0 - 0.45}] [expr {$y0 + 0.05}] $x1 [expr {$y0 + 0.28}]
-    rect m1 [expr {$x0 - 0.45}] [expr {$y0 + $w + 0.6}] $x1 [expr {$y0 + $w + 1.0}]
+    if {$rf} {
+        flatten -doinplace $name
+        gate_bars $x0 $y0 $w $nf [expr {$x0 - 0.45}] [expr {$x1 + 0.39}]
+        rect m1 [expr {$x0 - 0.45}] [expr {$y0 - 0.33}] [expr {$x0 - 0.22}] [expr {$y0 + $w + 1.21}]
+        rect m1 [expr {$x1 + 0.16}] [expr {$y0 - 0.33}] [expr {$x1 + 0.39}] [expr {$y0 + $w + 1.21}]
+    } else {
+        rect m1 [expr {$x0 - 0.45}] [expr {$y0 + 0.05}] [expr {$x0 - 0.22}] [expr {$y0 + $w + 1.0}]
+        rect m1 [expr {$x0 - 0.45}] [expr {$y0 + 0.05}] $x1 [expr {$y0 + 0.28}]
+        rect m1 [expr {$x0 - 0.45}] [expr {$y0 + $w + 0.6}] $x1 [expr {$y0 + $w + 1.0}]
+    }
     return $box
 }
 
@@ -105,17 +142,21 @@ proc track {name parity y0 y1 x0 x1} {
     }
 }
 
-# Source on the lower half, drain on the upper half, and room for stubs right of the device.
-proc device {name w l nf x stubs} {
+# Source on the lower half and drain on the upper half (swapped when flipped), and room for
+# stubs right of the device.
+proc device {name w l nf x stubs {rf 0} {y 0} {flip 0}} {
     global dev device_gap
-    lassign [mos $name $w $l $nf $x 0] x0 y0 x1 y1
+    lassign [mos $name $w $l $nf $x $y $rf] x0 y0 x1 y1
     set span [expr {max($x1 - $x0, 1.0 * $stubs + 0.6)}]
     set low [expr {$y0 + 0.44}]
     set mid [expr {$low + $w / 2}]
-    track $name 0 [expr {$low + 0.2}] [expr {$mid - 0.15}] [expr {$x0 - 0.1}] [expr {$x0 + $span}]
-    track $name 1 [expr {$mid + 0.15}] [expr {$low + $w - 0.2}] [expr {$x0 - 0.1}] [expr {$x0 + $span}]
-    dict set dev($name) source [expr {$low + $w / 4}]
-    dict set dev($name) drain [expr {$mid + $w / 4}]
+    set lower [list [expr {$low + 0.2}] [expr {$mid - 0.15}]]
+    set upper [list [expr {$mid + 0.15}] [expr {$low + $w - 0.2}]]
+    if {$flip} { lassign [list $upper $lower] lower upper }
+    track $name 0 {*}$lower [expr {$x0 - 0.1}] [expr {$x0 + $span}]
+    track $name 1 {*}$upper [expr {$x0 - 0.1}] [expr {$x0 + $span}]
+    dict set dev($name) source [expr {([lindex $lower 0] + [lindex $lower 1]) / 2}]
+    dict set dev($name) drain [expr {([lindex $upper 0] + [lindex $upper 1]) / 2}]
     return [expr {$x0 + $span + $device_gap}]
 }
 
@@ -126,9 +167,9 @@ proc stub_x {name k} {
 
 # CHANNEL
 # Every net between blocks has one metal 2 bus. Devices reach it from below in metal 3,
-# passives from above in metal 4, so the two sets of stubs never cross.
+# passives from above in metal 4, so the two sets of stubs never cross. g1 is the lowest
+# bus, with vss above it.
 set rising {}
-set bus_order {xa xb sa sb vcm g2 g4 g1 vc vb ib3 vss g3 x2 d3 vdd}
 
 proc up {net x y} {
     global bus_y bus_x rising
@@ -176,63 +217,196 @@ proc tap {x0 y0 x1 y1} {
 load lna_core -force
 snap internal
 
-# MATCHED ROW
-# M1 and the replicas share one row of equal units. Each half holds half of every device
-# and the right half mirrors the left, so M1, MRA and MRB share one centroid.
-set m1_units [expr {$m1_nf / $unit_nf}]
-set replica_units [expr {$replica_nf / $unit_nf}]
-if {$m1_units % 2 || $replica_units % 2 || $m1_units * $unit_nf != $m1_nf || $replica_units * $unit_nf != $replica_nf} {
-    error "the matched row needs an even number of units of every device"
+# MATCHED BLOCK
+# Two rows of equal units either side of a channel that carries g1. MRA's units sit in the
+# middle of the lower row and MRB's, mirrored, in the middle of the upper row, with M1's
+# units either side of them and a dummy at each end. Each replica is centred on M1 along
+# its row, and the pair is centred on M1 across the rows, so the chopped average of the two
+# replicas shares M1's centroid.
+if {$m1_units % 4} { error "M1 needs a multiple of four units" }
+set side_units [expr {$m1_units / 4}]
+set pattern [concat D [lrepeat $side_units M] [lrepeat $replica_units R] [lrepeat $side_units M] D]
+set unit_width [expr {0.29 + $finger_pitch * $unit_nf}]
+set unit_pitch [expr {$unit_width + $unit_gap}]
+set bar_end [expr {0.59 + $finger_pitch * ($unit_nf - 1)}]
+set block_x 3.0
+set block_x1 [expr {$block_x + ([llength $pattern] - 1) * $unit_pitch + $unit_width}]
+set centre_x [expr {($block_x + $block_x1) / 2}]
+proc unit_x {k} {
+    global block_x unit_pitch
+    return [expr {$block_x + $k * $unit_pitch}]
 }
-set half [expr {($m1_units + 2 * $replica_units) / 2}]
-set left [lrepeat $half M]
-for {set k 0} {$k < $replica_units} {incr k} {
-    lset left [expr {int(($k + 0.5) * $half / $replica_units)}] [expr {$k % 2 ? "B" : "A"}]
-}
-set pattern [concat D $left [lreverse $left] D]
+set replica_x0 [unit_x [expr {1 + $side_units}]]
+set replica_x1 [expr {[unit_x [expr {$side_units + $replica_units}]] + $unit_width}]
+set m1_runs [list [unit_x 1] [expr {[unit_x $side_units] + $bar_end}] \
+    [unit_x [expr {1 + $side_units + $replica_units}]] [expr {[unit_x [expr {2 * $side_units + $replica_units}]] + $bar_end}]]
 
-# Tracks over the row, bottom to top. M1's drain sits low, away from the gate tracks, because
-# drain-gate coupling there cost more ripple and noise than drain-source coupling saves.
-set row_pitch [expr {$finger / 6.0}]
-array set row_order {s1 0 x1 1 sa 2 xa 3 sb 4 xb 5}
-proc row_track {net} {
-    global row_pitch row_order
-    set k $row_order($net)
-    return [list [expr {0.44 + $k * $row_pitch + 0.1}] [expr {0.44 + ($k + 1) * $row_pitch - 0.1}]]
-}
-array set row_nets {M {s1 x1} A {sa xa} B {sb xb}}
-array set row_gate {M 0 A 1 B 2}
+# Distances from the axis of the block
+set inner [expr {$channel / 2 + 0.77}]
+set outer [expr {$inner + $rf_finger}]
+set half [expr {$inner + $rf_finger / 2}]
+set s1_band [list [expr {$inner + 0.1}] [expr {$half - 0.15}]]
+set x1_band [list [expr {$half + 0.15}] [expr {$outer - 0.45}]]
+set drain_rail [list [expr {$outer + 1.1}] [expr {$outer + 1.1 + $rail}]]
+set source_rail [list [expr {[lindex $drain_rail 1] + $rail_gap}] [expr {[lindex $drain_rail 1] + $rail_gap + $rail}]]
+set cascode_d [expr {[lindex $source_rail 1] + $cascode_gap}]
+set axis [expr {-$cascode_d}]   ;# MCB and RRB stand on the line at y = 0
 
-set x 0.6
-set index 0
-foreach unit $pattern {
-    set name u[incr index]$unit
-    lassign [mos $name $finger 0.15 $unit_nf $x 0] x0 y0 x1 y1
-    if {$unit eq "D"} {
-        rect m1 [expr {$x0 - 0.45}] -1.3 $x1 [expr {$finger + 1.0}]
-    } else {
-        for {set k 0} {$k <= $unit_nf} {incr k} {
-            lassign [row_track [lindex $row_nets($unit) [expr {$k % 2}]]] t0 t1
-            strip_via [strip_x $name $k] $t0 $t1
+# A rectangle from its distances to the axis, above it (side 1) or below it (side -1).
+proc band {layer side x0 x1 d0 d1} {
+    global axis
+    rect $layer $x0 [expr {$axis + $side * $d0}] $x1 [expr {$axis + $side * $d1}]
+}
+
+proc inset {range by} {
+    return [list [expr {[lindex $range 0] + $by}] [expr {[lindex $range 1] - $by}]]
+}
+
+# UNITS
+# A replica's strips carry metal 2 over their whole length and on past the outer gate bar to
+# the replica's rails, and each replica unit joins its two gate bars by a metal 1 link at its
+# left. M1's strips carry metal 2 only over the half where they drop onto the s1 or x1 bar,
+# and M1's units have no link, since a link beside a drain strip costs gate-drain
+# capacitance. M1's outer gate bars are fed instead from the ends of the block.
+array set replica_name {-1 a 1 b}
+foreach side {-1 1} {
+    set y [expr {$side > 0 ? $axis + $inner - 0.44 : $axis - $outer - 0.44}]
+    for {set k 0} {$k < [llength $pattern]} {incr k} {
+        set kind [lindex $pattern $k]
+        set x [unit_x $k]
+        set name u$replica_name($side)$k
+        place sky130_fd_pr__nfet_01v8 $name $x $y w $rf_finger l 0.15 nf $unit_nf guard 0
+        flatten -doinplace $name
+        set right [expr {$x + $bar_end}]
+        if {$kind ne "D" && [lindex $pattern [expr {$k + 1}]] eq $kind} { set right [expr {$x + $unit_pitch - 0.4}] }
+        gate_bars $x $y $rf_finger $unit_nf [expr {$x - 0.4}] $right
+        if {$kind ne "M"} {
+            rect m1 [expr {$x - 0.4}] [expr {$y - 0.33}] [expr {$x - 0.16}] [expr {$y + $rf_finger + 1.21}]
         }
-        set gate [expr {$finger + 1.4 + 0.8 * $row_gate($unit)}]
-        set xc [expr {($x0 + $x1) / 2}]
-        rect m1 [expr {$xc - 0.2}] [expr {$finger + 0.8}] [expr {$xc + 0.2}] [expr {$gate + 0.5}]
-        via via1 $xc [expr {$gate + 0.25}]
+        for {set j 0} {$j <= $unit_nf} {incr j} {
+            set xs [expr {$x + 0.145 + $j * $finger_pitch}]
+            set x0 [expr {$xs - 0.14}]
+            set x1 [expr {$xs + 0.14}]
+            set drain [expr {$j % 2}]
+            if {$kind eq "R"} {
+                set strip [list $inner $outer]
+                set rail_band [expr {$drain ? $drain_rail : $source_rail}]
+                band m2 $side $x0 $x1 $inner [lindex $rail_band 1]
+                band via2 $side $x0 $x1 {*}[inset $rail_band 0.05]
+            } else {
+                set strip [expr {$drain ? [list [expr {$half + 0.1}] [expr {$outer - 0.4}]] : [list $inner [expr {$half - 0.1}]]}]
+                band m2 $side $x0 $x1 {*}$strip
+                if {$kind eq "M"} { band via2 $side $x0 $x1 {*}[inset [expr {$drain ? $x1_band : $s1_band}] 0.05] }
+            }
+            band m1 $side [expr {$xs - 0.13}] [expr {$xs + 0.13}] {*}$strip
+            band via1 $side [expr {$xs - 0.13}] [expr {$xs + 0.13}] {*}[inset $strip 0.1]
+        }
     }
-    set x [expr {$x1 + $unit_gap + 0.45}]
 }
-set row_x0 [dict get $dev(u2[lindex $pattern 1]) x]
-set row_x1 [expr {$x - $unit_gap - 0.45}]
-foreach net [array names row_order] {
-    lassign [row_track $net] t0 t1
-    rect m2 [expr {$row_x0 - 0.3}] $t0 [expr {$row_x1 + 0.3}] $t1
+
+# Dummies: everything in metal 1, tied to the tap strips at both gate bars and the channel.
+# Each cover stays under 3 um wide, where the wide-metal spacing would begin.
+foreach {x0 x1 tap} [list [expr {$block_x - 0.4}] [expr {$block_x + $unit_width - 0.01}] [expr {$block_x - 2.0}] \
+                          [expr {$block_x1 - $unit_width - 0.4}] [expr {$block_x1 - 0.01}] [expr {$block_x1 + 1.4}]] {
+    band m1 1 $x0 $x1 [expr {-$outer - 0.77}] [expr {$outer + 0.77}]
+    foreach {d0 d1} [list -0.3 0.3 [expr {$outer + 0.16}] [expr {$outer + 0.77}] [expr {-$outer - 0.16}] [expr {-$outer - 0.77}]] {
+        band m1 1 $tap $x0 $d0 $d1
+    }
 }
-foreach k {0 1 2} {
-    set gate [expr {$finger + 1.4 + 0.8 * $k}]
-    rect m2 [expr {$row_x0 - 0.3}] $gate [expr {$row_x1 + 0.3}] [expr {$gate + 0.5}]
+
+# CHANNEL OF THE BLOCK
+# g1 joins both rows' inner bars in metal 2 and metal 3 over M1's units, and narrows over the
+# replica, where a metal 1 shield on its own substrate tap lies between it and the replica's
+# inner gate bars. A line to the dummies would ground the shield too but costs g1 4 fF.
+set shield [expr {$channel / 2 - 0.3}]
+set narrow [expr {$channel / 2 - 0.4}]
+band m1 1 [expr {$replica_x0 - 0.4}] [expr {$replica_x1 - 0.1}] -$shield $shield
+tap [expr {$replica_x0 - 0.3}] [expr {$axis - 0.35}] [expr {$replica_x1 - 0.2}] [expr {$axis + 0.35}]
+set g1_x [expr {$block_x1 + 2.8}]
+set risers [list [expr {$block_x + 0.6}] [expr {$block_x + 1.2}] \
+    [expr {$block_x1 - $unit_width + 0.6}] [expr {$block_x1 - $unit_width + 1.2}]]
+band m2 1 [lindex $m1_runs 0] [lindex $m1_runs 3] -$narrow $narrow
+band m3 1 [lindex $risers 0] [expr {$g1_x + 0.2}] -$narrow $narrow
+foreach {x0 x1} $m1_runs {
+    set x0 [expr {$x0 - 0.4}]
+    band m2 1 $x0 $x1 [expr {0.2 - $inner}] [expr {$inner - 0.2}]
+    band m3 1 $x0 $x1 [expr {0.2 - $inner}] [expr {$inner - 0.2}]
+    band via2 1 [expr {$x0 + 0.05}] [expr {$x1 - 0.05}] [expr {0.25 - $inner}] [expr {$inner - 0.25}]
+    foreach side {-1 1} { band via1 $side [expr {$x0 + 0.05}] [expr {$x1 - 0.05}] [expr {$channel / 2}] [expr {$channel / 2 + 0.5}] }
 }
-set row_top [expr {$finger + 1.4 + 0.8 * 2 + 0.5}]
+
+# M1's outer gate bars: each run's bar is fed in metal 3 from over the dummy at its end, through
+# a foot of metal 3 and 2 on the run's first unit. Metal 2 along the whole bar would cost g1
+# 4 fF, mostly to the drain strips.
+set outer_bar [list [expr {$outer + 0.16}] [expr {$outer + 0.77}]]
+foreach {x0 x1} $m1_runs {riser0 riser1} $risers {
+    set x0 [expr {$x0 - 0.4}]
+    set foot [expr {$riser0 < $x0 ? [list $riser0 [expr {$x0 + 1.5}]] : [list [expr {$x1 - 1.5}] $riser1]}]
+    band m3 1 $riser0 $riser1 [expr {-$outer - 0.77}] [expr {$outer + 0.77}]
+    foreach side {-1 1} {
+        band m2 $side {*}$foot {*}$outer_bar
+        band m3 $side {*}$foot {*}$outer_bar
+        band via2 $side {*}[inset $foot 0.03] {*}[inset $outer_bar 0.05]
+        band via1 $side [expr {max($x0, [lindex $foot 0]) + 0.05}] [expr {min($x1, [lindex $foot 1]) - 0.05}] {*}$outer_bar
+    }
+}
+
+# M1's s1 and x1 bars over each row, and the replica's rails beyond its outer gate bar
+set bars_x0 [expr {[unit_x 1] - 0.1}]
+set bars_x1 [expr {[unit_x [expr {[llength $pattern] - 2}]] + $unit_width + 0.1}]
+foreach side {-1 1} {
+    band m3 $side $bars_x0 $bars_x1 {*}$s1_band
+    band m3 $side $bars_x0 $bars_x1 {*}$x1_band
+    band m3 $side [expr {$replica_x0 - 0.1}] [expr {$replica_x1 + 0.1}] {*}$drain_rail
+    band m3 $side [expr {$replica_x0 - 0.1}] [expr {$replica_x1 + 0.1}] {*}$source_rail
+}
+
+# CENTRE FEED
+# g1, s1 and x1 leave from the middle of the block in metal 4, so every strap is fed from
+# its centre.
+set s1_x [list [expr {$centre_x - $g1_pad - 0.4 - $centre_strap}] [expr {$centre_x - $g1_pad - 0.4}]]
+set x1_x [list [expr {$centre_x + $g1_pad + 0.4}] [expr {$centre_x + $g1_pad + 0.4 + $centre_strap}]]
+band m4 1 [expr {$centre_x - $g1_pad - 0.01}] [expr {$centre_x + $g1_pad + 0.01}] [expr {-$narrow - 0.01}] [expr {$narrow + 0.01}]
+band via3 1 [expr {$centre_x - $g1_pad}] [expr {$centre_x + $g1_pad}] -$narrow $narrow
+band m4 1 {*}$s1_x [expr {0.14 - $half}] [expr {$half - 0.14}]
+band m4 1 {*}$x1_x [expr {0.09 - $outer}] [expr {$outer - 0.09}]
+foreach side {-1 1} {
+    band via3 $side {*}[inset $s1_x 0.01] {*}$s1_band
+    band via3 $side {*}[inset $x1_x 0.01] {*}$x1_band
+}
+
+# REPLICA CASCODES AND SOURCE RESISTORS
+# MCB and RRB stand on the line above the block, MCA and RRA below it as their mirror image.
+# Each drain rail reaches its cascode's source track in metal 4, and each source rail
+# reaches its resistor's pad in metal 3.
+set cascode_x $replica_x0
+set resistor_x [expr {$cascode_x + 0.29 + $finger_pitch * $cascode_nf + 1.2}]
+device MCB $finger 0.15 $cascode_nf $cascode_x 2 1
+device MCA $finger 0.15 $cascode_nf $cascode_x 2 1 [expr {2 * $axis - $finger - 0.88}] 1
+set rrb [place sky130_fd_pr__res_generic_po RRB $resistor_x 0 w $rr_w l $rr_l guard 0]
+set rra [place sky130_fd_pr__res_generic_po RRA $resistor_x [expr {2 * $axis - [lindex $rrb 3]}] w $rr_w l $rr_l guard 0]
+set link_x [list [expr {$cascode_x + 0.5}] [expr {$cascode_x + 3.5}]]
+set source_track [list [expr {$cascode_d + 0.64}] [expr {$cascode_d + 0.5 * $finger + 0.29}]]
+set pad_x [list [expr {$resistor_x + 0.3}] [expr {$resistor_x + 0.3 + $source_link}]]
+set pad [list [expr {$cascode_d + 0.15}] [expr {$cascode_d + 1.95}]]
+foreach side {-1 1} {
+    band m4 $side {*}$link_x [lindex $drain_rail 0] [lindex $source_track 1]
+    band via3 $side {*}[inset $link_x 0.01] {*}$drain_rail
+    band m3 $side {*}$link_x {*}$source_track
+    band via2 $side {*}[inset $link_x 0.03] {*}[inset $source_track 0.05]
+    band via3 $side {*}[inset $link_x 0.01] {*}[inset $source_track 0.05]
+    band m3 $side {*}$pad_x [lindex $source_rail 0] [lindex $pad 1]
+    band m2 $side {*}$pad_x {*}$pad
+    band via1 $side {*}[inset $pad_x 0.03] {*}[inset $pad 0.05]
+    band via2 $side {*}[inset $pad_x 0.03] {*}[inset $pad 0.05]
+}
+
+# SUBSTRATE
+set column_y [expr {min([dict get $dev(MCA) y], [lindex $rra 1]) - 1.0}]
+tap [expr {$block_x - 2.6}] [expr {$column_y - 0.6}] [expr {$block_x - 2.0}] -1.0
+tap [expr {$block_x1 + 1.4}] [expr {$column_y - 0.6}] [expr {$block_x1 + 2.0}] -1.0
+tap [expr {$block_x - 2.6}] [expr {$column_y - 0.6}] [expr {$block_x1 + 2.0}] $column_y
+rect m1 [expr {[lindex $rra 0] + 1.0}] $column_y [expr {[lindex $rra 2] - 1.0}] [expr {[lindex $rra 1] + 1.0}]
 
 # A small poly resistor placed just right of the device before it; returns its box and the next x.
 proc line_resistor {name w l x} {
@@ -242,28 +416,28 @@ proc line_resistor {name w l x} {
 }
 
 # OTHER DEVICES
-set x [expr {$row_x1 + 2.0}]
-set mca_x $x
-set x [device MCA $finger 0.15 $cascode_nf $x 2]
-lassign [line_resistor RRA $rr_w $rr_l $x] rra x
-set x [device MCB $finger 0.15 $cascode_nf $x 2]
-lassign [line_resistor RRB $rr_w $rr_l $x] rrb x
+set line_x [expr {$g1_x + 2.0}]
+set x $line_x
 set x [device MB $mb_w 0.15 $mb_nf $x 2]
 set x [device MB3 $mb3_w 0.15 $mb3_nf $x 2]
 set x [device MC1 $mc_w $mc_l 1 $x 2]
 set x [device MC2 $mc_w $mc_l 1 $x 2]
-set x [device M2 $finger 0.15 $m2_nf $x 2]
+set x [device M2 $finger 0.15 $m2_nf $x 2 1]
 lassign [line_resistor RD2 $rd2_w $rd_l $x] rd2 x
-set x [device M3 $finger 0.15 $m3_nf $x 2]
-set x [device M4 $finger 0.15 $m4_nf $x 2]
+set x [device M3 $finger 0.15 $m3_nf $x 2 1]
+set x [device M4 $finger 0.15 $m4_nf $x 2 1]
 lassign [line_resistor RD4 $rd4_w $rd_l $x] rd4 x
 set line_x1 [expr {[device MX2 $finger $mx2_l $mx2_nf $x 3] - $device_gap}]
 
-# SUBSTRATE
-tap 0 -1.6 [expr {$line_x1 + 0.5}] -1.0
+# The CG gates run straight from the top bar into the resistor's top pad, in metal 1.
+foreach {name box} [list M2 $rd2 M4 $rd4] {
+    set y [dict get $dev($name) y]
+    rect m1 [expr {[dict get $dev($name) right] + 0.16}] [expr {$y + 4.0}] [expr {[lindex $box 0] + 1.0}] [expr {$y + $finger + 1.21}]
+}
+tap [expr {$block_x - 2.6}] -1.6 [expr {$line_x1 + 0.5}] -1.0
 
 # CHANNEL POSITIONS
-set line_top [expr {max($row_top, [lindex $rra 3], $finger + 1.0)}]
+set line_top [expr {max([lindex $rrb 3], [lindex $rd2 3], $finger + 1.3)}]
 set channel_y [expr {$line_top + 1.5}]
 set index 0
 foreach net $bus_order {
@@ -274,14 +448,7 @@ foreach net $bus_order {
 set passive_y [expr {$channel_y + $bus_pitch * [llength $bus_order] + 1.5}]
 
 # DEVICE STUBS
-foreach {net offset} {xa 0.5 xb 1.5 sa 2.5 sb 3.5} {
-    lassign [row_track $net] t0 t1
-    via via2 [expr {$row_x1 - $offset}] [expr {($t0 + $t1) / 2}] 0.4 0.4
-    up $net [expr {$row_x1 - $offset}] [expr {($t0 + $t1) / 2}]
-}
-set g1_y [expr {$finger + 1.65}]
-via via2 [expr {$row_x1 - 4.5}] $g1_y 0.4 0.4
-up g1 [expr {$row_x1 - 4.5}] $g1_y
+up g1 $g1_x $axis
 
 # A stub on a source or drain track, or on the gate strap (both for a diode).
 proc from_source {net name k} {
@@ -303,9 +470,6 @@ proc from_gate {net name k} {
     up $net $x [gate_y $name]
 }
 
-from_source xa MCA 0
-from_gate vc MCA 1
-from_source xb MCB 0
 from_gate vc MCB 1
 from_drain vb MB 0 1
 from_source vss MB 1
@@ -315,29 +479,31 @@ from_drain vc MC1 0 1
 from_source vcm MC1 1
 from_drain vcm MC2 0 1
 from_source vss MC2 1
-from_gate g2 M2 0
 from_drain x2 M3 0
 from_gate g3 M3 1
 from_drain d3 M4 0
-from_gate g4 M4 1
 from_source x2 MX2 0
 from_drain x2 MX2 1
 from_gate vdd MX2 2
+
+# MCA's gate: its outer bar runs left to a riser beside the block
+set riser_x [expr {$block_x - 1.2}]
+set mca_bar [expr {[dict get $dev(MCA) y] - 0.025}]
+rect m1 [expr {$riser_x - 0.2}] [expr {$mca_bar - 0.305}] [expr {$cascode_x - 0.22}] [expr {$mca_bar + 0.305}]
+via {via1 via2} $riser_x $mca_bar
+up vc $riser_x $mca_bar
 
 # Resistor pads: bottom at 0.05 to 2.1, top at the cell's top less 2.1 to 0.05.
 proc pad_y {box end} {
     lassign $box x0 y0 x1 y1
     return [expr {$end eq "bottom" ? $y0 + 1.07 : $y1 - 1.07}]
 }
-foreach {net box} [list sa $rra sb $rrb g2 $rd2 g4 $rd4] {
+foreach {net box} [list vss $rrb] {
     set x [expr {[lindex $box 0] + 0.6}]
     via {via1 via2} $x [pad_y $box top]
     up $net $x [pad_y $box top]
 }
-foreach box [list $rra $rrb] {
-    rect m1 [expr {[lindex $box 0] + 1.0}] -1.3 [expr {[lindex $box 2] - 1.0}] 1.0
-}
-set x [expr {$mca_x - 1.0}]
+set x [expr {$line_x - 1.0}]
 via {via1 via2} $x -1.3
 up vss $x -1.3
 
@@ -417,17 +583,19 @@ foreach net $bus_order {
 }
 
 # PORTS
-foreach name {s1 x1} {
-    lassign [row_track $name] t0 t1
-    pin $name m2 [expr {$row_x0 + 1.0}] [expr {($t0 + $t1) / 2}]
-}
-foreach {name k} {g1 0 vbp 1 vbm 2} {
-    pin $name m2 [expr {$row_x0 + 1.0}] [expr {$finger + 1.65 + 0.8 * $k}]
-}
+pin g1 m4 $centre_x $axis
+pin s1 m4 [expr {[lindex $s1_x 0] + $centre_strap / 2}] $axis
+pin x1 m4 [expr {[lindex $x1_x 0] + $centre_strap / 2}] $axis
+pin vbp m1 $centre_x [expr {$axis - $outer - 0.465}]
+pin vbm m1 $centre_x [expr {$axis + $outer + 0.465}]
 foreach {name device end} {ra MCA drain rb MCB drain s2 M2 source d1 M2 drain s3 M3 source s4 M4 source} {
     pin $name m2 [expr {[dict get $dev($device) x] + 0.3}] [dict get $dev($device) $end]
 }
-foreach net {g3 x2 d3 vb ib3 vc vss} {
+pin g3 m1 [expr {([dict get $dev(M3) x] + [dict get $dev(M3) right]) / 2}] [gate_y M3]
+foreach {name device} {x2 M3 d3 M4} {
+    pin $name m2 [expr {[dict get $dev($device) x] + 0.3}] [dict get $dev($device) drain]
+}
+foreach net {vb ib3 vc vss} {
     pin $net m2 [expr {[lindex [lsort -real $bus_x($net)] 0]}] $bus_y($net)
 }
 pin g2c m1 [expr {[lindex $rd2 0] + 0.6}] [pad_y $rd2 bottom]
