@@ -83,7 +83,6 @@ class Sizes:
             raise ValueError(f"{name} is not a number: {self.sizes[name]!r}") from None
 
 
-
 def load(sizes=None, kit=None):
     if sizes is None:
         sizes = read_sizes(SCRIPT.read_text())
