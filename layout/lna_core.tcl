@@ -37,7 +37,7 @@ set centre_strap 2.0    ;# metal 4 straps of s1 and x1
 set rail 1.0            ;# metal 3 rails of the replica
 set rail_gap 0.5
 set cascode_gap 2.0     ;# from the outer rail to MCA and RRA, or MCB and RRB
-set source_link 2.0     ;# metal 3 from a source rail to its resistor, sized for M1's current density
+set source_link 2.0     ;# metal 3 from a source rail to its resistor, sized so that R_sa = R_s1 W_M1 / W_replica
 
 # PLACEMENT (um)
 set device_gap 1.0
