@@ -10,9 +10,9 @@ from fillband import calibration, resistance, rf, spice
 # extracted netlist), with the nets whose wiring lies between it and the rest of the circuit.
 DEVICES = {
     "M1": ("g1", {"x1", "s1"}, ("g1", "s1", "x1")),
-    "M2": ("g2", {"d1", "s2"}, ("d1",)),
+    "M2": ("g2", {"d1", "s2"}, ("g2", "d1")),
     "M3": ("g3", {"x2", "s3"}, ("g3", "s3", "x2")),
-    "M4": ("g4", {"d3", "s4"}, ("d3",)),
+    "M4": ("g4", {"d3", "s4"}, ("g4", "d3")),
     "MRA": ("vbp", {"xa", "sa"}, ("sa", "xa")),
     "MRB": ("vbm", {"xb", "sb"}, ("sb", "xb")),
     "MCA": ("vc", {"ra", "xa"}, ()),
@@ -29,13 +29,16 @@ def joined(text):
 
 def with_resistance(netlist, gate_ohms, wiring_ohms):
     """The netlist with lna_core's RF devices moved off their nets onto series resistors. Every device must
-    be found, every figure must be given and positive."""
+    be found, and every figure given, not negative and used. A net drawn onto its device's own bar is 0."""
     found = CORE.search(joined(netlist))
     if not found:
         raise spice.SimulationError("the netlist holds no lna_core subcircuit")
     for name, value in [*gate_ohms.items(), *wiring_ohms.items()]:
-        if not value > 0:
-            raise spice.SimulationError(f"resistance of {name} is {value}, not a positive number")
+        if not value >= 0:
+            raise spice.SimulationError(f"resistance of {name} is {value}, not a number of ohms")
+    wired_nets = {net for _, _, wired in DEVICES.values() for net in wired}
+    if unused := (set(wiring_ohms) - wired_nets) | (set(gate_ohms) - set(DEVICES)):
+        raise spice.SimulationError(f"no device takes the resistance of {', '.join(sorted(unused))}")
     lines, added, matched = [], {}, {name: 0 for name in DEVICES}
     for line in found.group(0).splitlines():
         mos = MOS.match(line.strip())

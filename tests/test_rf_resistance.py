@@ -8,7 +8,7 @@ from fillband import rf_resistance, spice
 CASE = (Path(__file__).parent / "cases/core_resistance.spice").read_text()
 GATE = {"M1": 1.5, "M2": 4.0, "M3": 5.0, "M4": 6.0, "MRA": 3.0, "MRB": 3.0, "MCA": 2.0, "MCB": 2.0}
 WIRING = {"g1": 0.25, "s1": 0.125, "x1": 0.5, "d1": 0.75, "g3": 1.0, "s3": 0.2, "x2": 0.3, "d3": 0.4,
-          "sa": 0.5, "sb": 0.5, "xa": 2.0, "xb": 2.0}
+          "sa": 0.5, "sb": 0.5, "xa": 2.0, "xb": 2.0, "g2": 0.5, "g4": 0.0}
 
 
 def resistors(text):
@@ -26,7 +26,8 @@ def test_gate_and_wiring_add_in_series_at_each_device():
     found = resistors(text)
     assert found["rwire_g1_m1"] == ("g1_m1", "g1", pytest.approx(1.75))
     assert found["rwire_s1_m1"] == ("s1_m1", "s1", pytest.approx(0.125))
-    assert found["rwire_g2_m2"] == ("g2_m2", "g2", pytest.approx(4.0))
+    assert found["rwire_g2_m2"] == ("g2_m2", "g2", pytest.approx(4.5))
+    assert found["rwire_g4_m4"] == ("g4_m4", "g4", pytest.approx(6.0))
     assert found["rwire_sb_mrb"] == ("sb_mrb", "sb", pytest.approx(0.5))
     assert found["rwire_vc_mca"] == ("vc_mca", "vc", pytest.approx(2.0))
     # Swapped drain and source both land on the split nodes
@@ -50,11 +51,21 @@ def test_a_missing_device_fails():
         rf_resistance.with_resistance(CASE.replace("X6 sb vbm xb", "X6 sb vbp xb"), GATE, WIRING)
 
 
-def test_a_missing_or_zero_figure_fails():
+def test_a_missing_negative_or_unused_figure_fails():
     with pytest.raises(KeyError):
         rf_resistance.with_resistance(CASE, {k: v for k, v in GATE.items() if k != "M3"}, WIRING)
     with pytest.raises(spice.SimulationError, match="s1"):
-        rf_resistance.with_resistance(CASE, GATE, {**WIRING, "s1": 0.0})
+        rf_resistance.with_resistance(CASE, GATE, {**WIRING, "s1": -0.1})
+    with pytest.raises(spice.SimulationError, match="s1"):
+        rf_resistance.with_resistance(CASE, GATE, {**WIRING, "s1": float("nan")})
+    with pytest.raises(spice.SimulationError, match="g5"):
+        rf_resistance.with_resistance(CASE, GATE, {**WIRING, "g5": 1.0})
+
+
+def test_a_zero_figure_adds_no_resistor():
+    text = rf_resistance.with_resistance(CASE, GATE, {**WIRING, "s1": 0.0})
+    assert "rwire_s1_m1" not in text
+    assert devices(text)["X1"] == ["x1_m1", "g1_m1", "s1", "vss"]
 
 
 def test_a_netlist_without_the_core_fails():
