@@ -710,9 +710,9 @@ C {lab_pin.sym} 6220 0 0 0 {name=l98 lab=ra}
 C {lab_pin.sym} 6260 -30 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 6260 0 0 1 {name=l100 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 6240 200 0 0 {name=MPAC
-W=480
+W=1440
 L=0.5
-nf=48
+nf=144
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -743,9 +743,9 @@ C {lab_pin.sym} 6740 0 0 0 {name=l103 lab=rb}
 C {lab_pin.sym} 6780 -30 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} 6780 0 0 1 {name=l105 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 6760 200 0 0 {name=MPBC
-W=480
+W=1440
 L=0.5
-nf=48
+nf=144
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -777,9 +777,9 @@ C {lab_pin.sym} 7260 0 0 0 {name=l108 lab=ra}
 C {lab_pin.sym} 7300 -30 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 7300 0 0 1 {name=l110 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 7280 200 0 0 {name=MP1C
-W=480
+W=1440
 L=0.5
-nf=48
+nf=144
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -809,9 +809,9 @@ C {lab_pin.sym} 7780 0 0 0 {name=l112 lab=rb}
 C {lab_pin.sym} 7820 -30 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 7820 0 0 1 {name=l114 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 7800 200 0 0 {name=MP2C
-W=480
+W=1440
 L=0.5
-nf=48
+nf=144
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -887,10 +887,11 @@ spiceprefix=X
 T {100/1: carries the smaller replica current} 7845 788 0 0 0.15 0.15 {}
 C {lab_pin.sym} 7820 830 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} 7820 800 0 1 {name=l121 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 8320 0 0 0 {name=MSXRN
-W=40
-L=0.15
-nf=4
+T {low-Vt pfet alone: an nfet is half off at the pin level} 8365 188 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8320 200 0 0 {name=MSXRP
+W=160
+L=0.35
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -898,24 +899,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {40 um: the difference current passes here} 8365 -12 0 0 0.15 0.15 {}
-C {lab_pin.sym} 8340 30 0 1 {name=l122 lab=rext}
-C {lab_pin.sym} 8340 0 0 1 {name=l123 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 8320 200 0 0 {name=MSXRP
-W=40
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 8340 170 0 1 {name=l124 lab=rext}
@@ -950,10 +934,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 8860 800 0 1 {name=l127 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 8840 0 0 0 {name=MSYRN
-W=40
-L=0.15
-nf=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 8840 200 0 0 {name=MSYRP
+W=160
+L=0.35
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -961,23 +945,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 8860 30 0 1 {name=l128 lab=rext}
-C {lab_pin.sym} 8860 0 0 1 {name=l129 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 8840 200 0 0 {name=MSYRP
-W=40
-L=0.15
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 8860 170 0 1 {name=l130 lab=rext}
@@ -1014,7 +982,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 8340 800 0 1 {name=l133 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4680 1000 0 0 {name=MPX
-W=1
+W=2.45
 L=1
 nf=1
 mult=1
@@ -1027,12 +995,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {1/1: sets ca 0.3 V below vdd} 4725 988 0 0 0.15 0.15 {}
+T {2.45/1: low cascode bias near 0.4 V} 4725 988 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4700 970 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 4700 1000 0 1 {name=l135 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4160 1400 0 0 {name=MNX
 W=0.42
-L=0.8
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1044,7 +1012,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.42/0.8: d1 and d2 near 0.27 V} 4205 1388 0 0 0.15 0.15 {}
+T {0.42/1: d1 and d2 near 0.36 V} 4205 1388 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4180 1430 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 4180 1400 0 1 {name=l137 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4680 800 0 0 {name=MPXOFF
@@ -1096,6 +1064,142 @@ spiceprefix=X
 }
 C {lab_pin.sym} 7820 1030 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 7820 1000 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 4752 -240 0 1 {name=l146 lab=cascode_low}
+C {lab_pin.sym} 4220 -180 0 1 {name=l147 lab=mirror_gate}
+C {lab_pin.sym} 580 -120 0 1 {name=l148 lab=chopb}
+C {lab_pin.sym} 6220 200 0 0 {name=l149 lab=cascode_a}
+C {lab_pin.sym} 7260 200 0 0 {name=l150 lab=cascode_a}
+C {lab_pin.sym} 6740 200 0 0 {name=l151 lab=cascode_b}
+C {lab_pin.sym} 7780 200 0 0 {name=l152 lab=cascode_b}
+C {sky130_fd_pr/pfet_01v8.sym} 9600 1000 0 0 {name=MPXH
+W=3.9
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9620 970 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 9620 1000 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 9620 1030 0 1 {name=l155 lab=cascode_high}
+C {lab_pin.sym} 9580 1000 0 0 {name=l156 lab=cascode_high}
+T {3.9/1: high cascode bias, about 80 mV above the low one} 9645 988 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9600 800 0 0 {name=MPXHOFF
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9620 770 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 9620 800 0 1 {name=l158 lab=vdd}
+C {lab_pin.sym} 9620 830 0 1 {name=l159 lab=cascode_high}
+C {lab_pin.sym} 9580 800 0 0 {name=l160 lab=cal_en}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 1400 0 0 {name=MNXBH
+W=8
+L=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9620 1370 0 1 {name=l161 lab=cascode_high}
+C {lab_pin.sym} 9620 1400 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 9620 1430 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 9580 1400 0 0 {name=l164 lab=mirror_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 10120 1000 0 0 {name=MSAL
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 10140 970 0 1 {name=l165 lab=cascode_a}
+C {lab_pin.sym} 10140 1000 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 10140 1030 0 1 {name=l167 lab=cascode_low}
+C {lab_pin.sym} 10100 1000 0 0 {name=l168 lab=chopb}
+C {sky130_fd_pr/nfet_01v8.sym} 10120 1200 0 0 {name=MSBH
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 10140 1170 0 1 {name=l169 lab=cascode_b}
+C {lab_pin.sym} 10140 1200 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 10140 1230 0 1 {name=l171 lab=cascode_high}
+C {lab_pin.sym} 10100 1200 0 0 {name=l172 lab=chopb}
+C {sky130_fd_pr/nfet_01v8.sym} 10120 1400 0 0 {name=MSAH
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 10140 1370 0 1 {name=l173 lab=cascode_a}
+C {lab_pin.sym} 10140 1400 0 1 {name=l174 lab=vss}
+C {lab_pin.sym} 10140 1430 0 1 {name=l175 lab=cascode_high}
+C {lab_pin.sym} 10100 1400 0 0 {name=l176 lab=chop}
+C {sky130_fd_pr/nfet_01v8.sym} 10120 1600 0 0 {name=MSBL
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 10140 1570 0 1 {name=l177 lab=cascode_b}
+C {lab_pin.sym} 10140 1600 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 10140 1630 0 1 {name=l179 lab=cascode_low}
+C {lab_pin.sym} 10100 1600 0 0 {name=l180 lab=chop}
+T {CASCODE BIASES} 9600 640 0 0 0.4 0.4 {}
+T {The side that carries the larger replica current takes the lower bias, so the chop swaps them.} 9600 670 0 0 0.2 0.2 {}
 N 20 30 72 30 {lab=enb}
 N 20 170 72 170 {lab=enb}
 N 500 0 72 0 {lab=enb}
@@ -1150,8 +1254,6 @@ N 5180 1000 4764 1000 {lab=s}
 N 4764 -252 4764 1000 {lab=s}
 N 5700 1000 5296 1000 {lab=s}
 N 5296 -252 5296 1000 {lab=s}
-N 8300 0 7908 0 {lab=s}
-N 7908 -252 7908 0 {lab=s}
 N 8820 600 8404 600 {lab=s}
 N 8404 -252 8404 600 {lab=s}
 N 616 -252 1112 -252 {lab=s}
@@ -1178,12 +1280,9 @@ N 5700 1400 5320 1400 {lab=x}
 N 5320 -276 5320 1400 {lab=x}
 N 8300 600 7932 600 {lab=x}
 N 7932 -276 7932 600 {lab=x}
-N 8820 0 8428 0 {lab=x}
-N 8428 -276 8428 0 {lab=x}
 N 1124 -276 4788 -276 {lab=x}
 N 4788 -276 5320 -276 {lab=x}
 N 5320 -276 7932 -276 {lab=x}
-N 7932 -276 8428 -276 {lab=x}
 N 1580 30 1644 30 {lab=sb}
 N 1580 170 1644 170 {lab=sb}
 N 1644 -264 1644 30 {lab=sb}
@@ -1272,19 +1371,7 @@ N 4700 830 4752 830 {lab=px}
 N 4752 -240 4752 830 {lab=px}
 N 4752 830 4752 1030 {lab=px}
 N 4752 1030 4752 1370 {lab=px}
-N 6220 200 5804 200 {lab=px}
-N 5804 -240 5804 200 {lab=px}
-N 6740 200 6312 200 {lab=px}
-N 6312 -240 6312 200 {lab=px}
-N 7260 200 6856 200 {lab=px}
-N 6856 -240 6856 200 {lab=px}
-N 7780 200 7412 200 {lab=px}
-N 7412 -240 7412 200 {lab=px}
 N 4244 -240 4752 -240 {lab=px}
-N 4752 -240 5804 -240 {lab=px}
-N 5804 -240 6312 -240 {lab=px}
-N 6312 -240 6856 -240 {lab=px}
-N 6856 -240 7412 -240 {lab=px}
 N 3140 1030 3180 1030 {lab=hi}
 N 3120 1230 3180 1230 {lab=hi}
 N 3180 -144 3180 1030 {lab=hi}
@@ -1342,7 +1429,6 @@ N 7300 230 7400 230 {lab=ox}
 N 7300 570 7400 570 {lab=ox}
 N 7400 -204 7400 230 {lab=ox}
 N 7400 230 7400 570 {lab=ox}
-N 8340 -30 8392 -30 {lab=ox}
 N 8340 230 8392 230 {lab=ox}
 N 8340 570 8392 570 {lab=ox}
 N 8340 830 8392 830 {lab=ox}
@@ -1360,7 +1446,6 @@ N 7896 -216 7896 230 {lab=oy}
 N 7896 230 7896 570 {lab=oy}
 N 8860 570 8912 570 {lab=oy}
 N 8860 830 8912 830 {lab=oy}
-N 8860 -30 8912 -30 {lab=oy}
 N 8860 230 8912 230 {lab=oy}
 N 8912 -216 8912 -30 {lab=oy}
 N 8912 -30 8912 230 {lab=oy}
