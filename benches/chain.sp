@@ -1,27 +1,21 @@
-fillband-lna chain: supply ramp, start-up, calibration by the RTL and a 4 GHz tone
-.include "$ROOT/spice/coils.sp"
-.include "$ROOT/spice/lna_amp.sp"
-.include "$ROOT/spice/logic_io.sp"
-.include "$ROOT/spice/fillband_lna.sp"
-.include "$ROOT/benches/board.sp"
-
 * SUPPLY, CLOCK, RESET, THE IP AND ITS LOGIC
 * The reset is released once the reference has settled; done follows 46 clock periods later.
 xboard rf_in rf_out supply done_l code cal_error_l rext calibration_board
 rext rext 0 {rext_nom*rext_scale}
 
 * RF SOURCE AND LOAD
-* A -30 dBm tone that starts when done rises, so that the steps before it stay long.
-bsource emf 0 v = v(done_l) > 0.85 ? 0.02*sin(2*pi*4e9*time) : 0
+* A -40 dBm tone from the rise of done to the end of the run. At -30 dBm its rectified current in the
+* gain stages raised the supply power by 1% at tt.
+bsource emf 0 v = v(done_l) > 0.85 ? {{AMPLITUDE}}*sin(2*pi*4e9*time) : 0
 rsource emf rf_in 50
 rload rf_out 0 50
 
 .control
 save v(done_l) v(emf) v(rf_out) v(supply) i(v.xboard.vsupply) v(code) v(cal_error_l)
-tran 1n 3.34u
+tran 1n {{STOP}}
 meas tran tdone when v(done_l)=0.85 rise=1
-let window_start = tdone + 5n
-let window_end = tdone + 35n
+let window_start = tdone + {{SETTLE}}
+let window_end = window_start + {{WINDOW}}
 meas tran emf_rms rms v(emf) from=$&window_start to=$&window_end
 meas tran out_rms rms v(rf_out) from=$&window_start to=$&window_end
 meas tran supply_current avg i(v.xboard.vsupply) from=$&window_start to=$&window_end
@@ -32,9 +26,6 @@ let code_trace = v(code)
 let code = code_trace[length(code_trace) - 1]
 let error_trace = v(cal_error_l)
 let cal_error = error_trace[length(error_trace) - 1] gt 0.9
-print gain_4g_db
-print power_mw
-print code
-print cal_error
+print tdone gain_4g_db power_mw code cal_error
+write {{RAW}} v(emf) v(rf_out)
 .endc
-.end

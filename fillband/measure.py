@@ -395,3 +395,36 @@ def biquad_response(freq, sections):
         w = 2 * np.pi * natural
         response = response * (n0 * w ** 2 + n1 * w * s + n2 * s ** 2) / (s ** 2 + s * w / quality + w ** 2)
     return response
+
+
+# SETTLING
+
+def windowed_rms(time, values, start, width, count):
+    """RMS of the waveform in count back-to-back windows of the given width from start, by trapezoids over
+    the simulator's own time points. Every window must lie inside the record and hold points."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError("the time and value records must be one-dimensional and of equal length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("the time record is not in order")
+    end = start + count * width
+    if width <= 0 or count < 1 or start < time[0] or end > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"windows from {start:g} to {end:g} s do not lie inside the record")
+    edges = start + width * np.arange(count + 1)
+    grid = np.union1d(time[(time > start) & (time < end)], edges)
+    square = np.interp(grid, time, values) ** 2
+    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (square[1:] + square[:-1]) / 2)])
+    at_edges = np.interp(edges, grid, area)
+    return np.sqrt(np.diff(at_edges) / width)
+
+
+def settled_from(times, values, final, tolerance):
+    """The first time after which every value stays within tolerance of final. The last value must be
+    within it, or the record never settled."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if len(times) == 0 or times.shape != values.shape:
+        raise MeasureError("the settling record is empty or its lengths differ")
+    outside = np.flatnonzero(np.abs(values - final) > tolerance)
+    if len(outside) and outside[-1] == len(values) - 1:
+        raise MeasureError("the record ends outside the tolerance, so it never settled")
+    return float(times[outside[-1] + 1] if len(outside) else times[0])

@@ -257,3 +257,50 @@ def test_emf_amplitude_delivers_its_power_to_a_matched_load():
     assert measure.emf_amplitude(0.0) == pytest.approx(np.sqrt(0.4))
     assert measure.line_dbm(measure.emf_amplitude(-33.0) / 2) == pytest.approx(-33.0)
     assert measure.emf_amplitude(-27.0) / measure.emf_amplitude(-33.0) == pytest.approx(10 ** 0.3)
+
+
+# SETTLING AFTER DONE
+
+def uneven_sine(amplitudes, width=10e-9, freq=4e9, seed=3):
+    """A tone whose amplitude steps once per window, on an uneven time grid like a simulator's."""
+    steps = np.random.default_rng(seed).uniform(2e-12, 9e-12, size=int(len(amplitudes) * width / 4e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time <= len(amplitudes) * width]
+    time = np.append(time, len(amplitudes) * width)
+    amplitude = np.asarray(amplitudes)[np.minimum((time / width).astype(int), len(amplitudes) - 1)]
+    return time, amplitude * np.sin(2 * np.pi * freq * time)
+
+
+def test_windowed_rms_follows_each_window_in_both_orders():
+    for amplitudes in ([1.0, 2.0, 0.5], [0.5, 2.0, 1.0]):
+        time, values = uneven_sine(amplitudes)
+        found = measure.windowed_rms(time, values, 0.0, 10e-9, 3)
+        assert found == pytest.approx(np.asarray(amplitudes) / np.sqrt(2), rel=2e-3)
+
+
+def test_windowed_rms_refuses_windows_outside_the_record_and_garbled_input():
+    time, values = uneven_sine([1.0, 1.0])
+    with pytest.raises(measure.MeasureError):
+        measure.windowed_rms(time, values, 5e-9, 10e-9, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.windowed_rms(time, values[:-1], 0.0, 10e-9, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.windowed_rms(time[::-1], values, 0.0, 10e-9, 2)
+
+
+def test_settled_from_finds_the_last_excursion_from_either_side():
+    times = 10e-9 * np.arange(200)
+    for sign in (1, -1):
+        gain = 14.0 + sign * 0.5 * np.exp(-times / 100e-9)
+        want = times[np.flatnonzero(np.abs(gain - 14.0) > 0.1)[-1] + 1]
+        assert measure.settled_from(times, gain, 14.0, 0.1) == pytest.approx(want)
+        assert 150e-9 < want < 180e-9
+    assert measure.settled_from(times, np.full(200, 14.0), 14.0, 0.1) == 0.0
+
+
+def test_settled_from_refuses_a_record_that_never_settles_or_is_empty():
+    times = 10e-9 * np.arange(10)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from(times, np.linspace(0, 1, 10), 0.0, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_from([], [], 0.0, 0.1)
