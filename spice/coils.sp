@@ -1,10 +1,14 @@
-.subckt coils nin g1 s1 x1 s2 d1 g2c s3 x2 s4 d3 g4c vc vdd vss
+.subckt coils rf_in nin gm1 g1 s1 x1 s2 d1 g2c s3 x2 s4 d3 g4c vc vdd vss
 + params: lgc1=2n lgc2=2n k1=-0.40 k2=-0.57
 * Each coil is a series L and R with Q = 8 at 4 GHz (R = pi * 1e9 * L), fixed over frequency.
 
 * STAGE 1 INPUT MATCH
-Lg1 nin g1_loss 4.7n
-Rg1 g1_loss g1 14.8
+Lpad rf_in pad_loss 2.37n
+Rpad pad_loss vss 7.45
+Lser nin ser_loss 0.61n
+Rser ser_loss gm1 1.92
+Lg1 gm1 g1_loss 4.5n
+Rg1 g1_loss g1 14.14
 Ls1 s1 s1_loss 0.798n
 Rs1 s1_loss vss 2.51
 
