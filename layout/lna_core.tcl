@@ -14,12 +14,13 @@ set mb3_w 5.0
 set mb3_nf 1
 set mc_w 4.0            ;# MC1 and MC2
 set mc_l 0.5
-set rd2_w 3.3
-set rd4_w 2.04
+set rd2_w 4.11
+set rd4_w 2.44
 set rd_l 1.65
 set rr_w 7.9            ;# RRA and RRB
 set rr_l 1.65
-set rf_l 85.3           ;# RF1 to RF4, res_high_po 1.41 um wide
+set rf_l 85.3           ;# RF2 to RF4, res_high_po 1.41 um wide
+set rf1_l 43.0
 set rvc_l 56.85
 set mx2_nf 44           ;# gate-oxide capacitor at x2, 5 um fingers
 set mx2_l 0.5
@@ -512,8 +513,10 @@ set x 0
 set cvc [place sky130_fd_pr__cap_mim_m3_1 CVC $x $passive_y w [expr {$cvc_side / $cvc_rows}] l [expr {$cvc_side / $cvc_rows}] nx $cvc_rows ny $cvc_rows]
 set x [expr {[lindex $cvc 2] + $passive_gap}]
 foreach name {RF2 RF1 RF3 RF4 RVC} {
-    set length [expr {$name eq "RVC" ? $rvc_l : $rf_l}]
-    set res($name) [place sky130_fd_pr__res_high_po_1p41 $name $x $passive_y l $length guard 0]
+    set length [expr {$name eq "RVC" ? $rvc_l : $name eq "RF1" ? $rf1_l : $rf_l}]
+    # RF1's top pad is kept level with RF2's, where the filter node joins them
+    set y [expr {$name eq "RF1" ? $passive_y + $rf_l - $rf1_l : $passive_y}]
+    set res($name) [place sky130_fd_pr__res_high_po_1p41 $name $x $y l $length guard 0]
     set x [expr {[lindex $res($name) 2] + 2.5}]
 }
 set x [expr {$x + $passive_gap}]
