@@ -3,7 +3,7 @@
 * with calibration enabled, as during the search.
 vsupply vdd 0 {vdd}
 vss vss 0 0
-xref idac isf isense ib3 vdd vss d dr bias_ref_open
+xref idac isf isense ib3 rext cal_en vdd vss d d_open bias_ref_open
 vidac idac iin 0
 xdac iin code4 code3 code2 code1 code0 vb ib3 vdd vss bias_dac
 xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense
@@ -22,8 +22,8 @@ vchop chop vss 0
 
 * LOOP BREAK
 * The coil closes the loop at DC and opens it for the sweep; the test signal enters through the capacitor.
-lbreak d dr 1e6
-cinject dr inject 1
+lbreak d d_open 1e6
+cinject d_open inject 1
 vinject inject vss dc 0 ac 1
 
 .control
@@ -31,5 +31,5 @@ op
 let iref_ua = 1e6 * i(vidac)
 print iref_ua
 ac dec 40 1k 10g
-write {{RAW}} v(d) v(dr)
+write {{RAW}} v(d) v(d_open)
 .endc

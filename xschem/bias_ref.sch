@@ -10,19 +10,22 @@ C {opin.sym} -600 -740 0 0 {name=p3 lab=idac}
 C {opin.sym} -600 -710 0 0 {name=p4 lab=isf}
 C {opin.sym} -600 -680 0 0 {name=p5 lab=isense}
 C {opin.sym} -600 -650 0 0 {name=p6 lab=ifloor}
+C {iopin.sym} -600 -620 0 0 {name=p7 lab=rext}
+C {ipin.sym} -600 -590 0 0 {name=p8 lab=cal_en}
 T {BETA MULTIPLIER} -60 -480 0 0 0.4 0.4 {}
 T {1:8 pair near weak inversion with 5 and 40 um2 of gate, so its offset moves the DAC current by a few percent} -60 220 0 0 0.2 0.2 {}
 T {START-UP} 360 -480 0 0 0.4 0.4 {}
 T {weak pull-up} 440 -340 0 0 0.2 0.2 {}
 T {MS3 pulls vn up from vp only while su is high} 360 80 0 0 0.2 0.2 {}
 T {COPIES} 760 -480 0 0 0.4 0.4 {}
-T {MV is dense so its VGS rises at hot and at ss;} 760 80 0 0 0.2 0.2 {}
-T {four times the gate area of 0.42/0.18 for matching} 760 100 0 0 0.2 0.2 {}
+T {MV is dense so its VGS rises at hot and at ss; 1.68/0.72 for matching,} 760 80 0 0 0.2 0.2 {}
+T {since the sink reference taps its VGS} 760 100 0 0 0.2 0.2 {}
+T {MPF feeds MV alone while cal_en is low; MPFB joins it during calibration} 760 120 0 0 0.2 0.2 {}
 T {VGS OVER R} 1160 -480 0 0 0.4 0.4 {}
 T {OTA tail} 1740 110 0 0 0.2 0.2 {}
 T {CC with RZ near 1/gm of MPR keeps the loop's phase margin over 45 degrees} 1480 220 0 0 0.2 0.2 {}
 T {OUTPUTS} 1960 -480 0 0 0.4 0.4 {}
-T {isf = 6.5 x MPR, 165 uA at tt} 2040 -380 0 0 0.2 0.2 {}
+T {isf during calibration = 6.5 x MPR, 165 uA at tt} 2040 -380 0 0 0.2 0.2 {}
 T {isense = MPR / 2} 2240 -360 0 0 0.2 0.2 {}
 T {stage 2's floor current into ib3,} 2440 -380 0 0 0.2 0.2 {}
 T {about half of M3 at tt, which no code moves} 2440 -360 0 0 0.2 0.2 {}
@@ -146,9 +149,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPF
-W=32
+W=4
 L=1
-nf=8
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -160,8 +163,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MV
-W=0.84
-L=0.36
+W=1.68
+L=0.72
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,9 +270,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 1820 100 0 0 {name=RV
-W=1
-L=95.4
+C {sky130_fd_pr/res_high_po.sym} 1820 100 0 0 {name=RVA
+W=2.85
+L=234
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -394,7 +397,17 @@ C {lab_pin.sym} 1420 0 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1720 180 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1720 150 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1580 30 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 1820 130 0 1 {name=l41 lab=vss}
+N 1820 130 1820 160 {lab=tap}
+C {lab_wire.sym} 1820 145 0 1 {name=l41 lab=tap}
+C {sky130_fd_pr/res_high_po.sym} 1820 190 0 0 {name=RVB
+W=2.85
+L=26
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {lab_pin.sym} 1820 220 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1800 190 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 1800 100 0 1 {name=l42 lab=vss}
 N 220 30 280 30 {lab=nr}
 N 280 30 280 90 {lab=nr}
@@ -480,6 +493,439 @@ N 1600 0 1630 0 {lab=z}
 N 1630 0 1630 -90 {lab=z}
 N 1630 -90 1650 -90 {lab=z}
 C {lab_wire.sym} 1630 -90 0 0 {name=l51 lab=z}
-C {lab_pin.sym} 2020 -270 0 1 {name=l52 lab=isf}
+C {lab_pin.sym} 2020 -270 0 1 {name=l52 lab=isf_cal}
 C {lab_pin.sym} 2220 -270 0 1 {name=l53 lab=isense}
 C {lab_pin.sym} 2420 -270 0 1 {name=l54 lab=ifloor}
+T {HAND-OVER} -20 440 0 0 0.4 0.4 {}
+T {PIN REFERENCE} 1180 440 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MEP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 20 730 60 730 {lab=cal_enb}
+N -20 700 -80 700 {lab=cal_en}
+C {lab_pin.sym} 20 670 0 1 {name=l_MEP_s lab=vdd}
+C {lab_pin.sym} 20 700 0 1 {name=l_MEP_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MEN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 670 260 670 {lab=cal_enb}
+N 180 700 120 700 {lab=cal_en}
+C {lab_pin.sym} 220 730 0 1 {name=l_MEN_s lab=vss}
+C {lab_pin.sym} 220 700 0 1 {name=l_MEN_b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MSW
+W=20
+L=0.15
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 420 730 460 730 {lab=isf}
+N 380 700 320 700 {lab=cal_enb}
+N 420 670 480 670 {lab=isf_cal}
+C {lab_pin.sym} 420 700 0 1 {name=l_MSW_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MPFB
+W=28
+L=1
+nf=7
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 620 730 660 730 {lab=mv_feed}
+N 580 700 520 700 {lab=vp}
+C {lab_pin.sym} 620 670 0 1 {name=l_MPFB_s lab=vdd}
+C {lab_pin.sym} 620 700 0 1 {name=l_MPFB_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MSF
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 820 730 860 730 {lab=a}
+N 780 700 720 700 {lab=cal_enb}
+N 820 670 880 670 {lab=mv_feed}
+C {lab_pin.sym} 820 700 0 1 {name=l_MSF_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=MXT
+W=0.9
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1220 730 1260 730 {lab=ota_tail}
+N 1180 700 1120 700 {lab=ob}
+C {lab_pin.sym} 1220 670 0 1 {name=l_MXT_s lab=vdd}
+C {lab_pin.sym} 1220 700 0 1 {name=l_MXT_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 700 0 0 {name=MXA
+W=80
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 1420 730 1460 730 {lab=ota_out}
+N 1380 700 1320 700 {lab=rext}
+N 1420 670 1480 670 {lab=ota_tail}
+C {lab_pin.sym} 1420 700 0 1 {name=l_MXA_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 700 0 0 {name=MXB
+W=80
+L=2
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 1620 730 1660 730 {lab=ota_mirror}
+N 1580 700 1520 700 {lab=tap}
+N 1620 670 1680 670 {lab=ota_tail}
+C {lab_pin.sym} 1620 700 0 1 {name=l_MXB_b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 700 0 0 {name=MXD
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1820 670 1860 670 {lab=ota_mirror}
+N 1780 700 1720 700 {lab=ota_mirror}
+C {lab_pin.sym} 1820 730 0 1 {name=l_MXD_s lab=vss}
+C {lab_pin.sym} 1820 700 0 1 {name=l_MXD_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 700 0 0 {name=MXO
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2020 670 2060 670 {lab=ota_out}
+N 1980 700 1920 700 {lab=ota_mirror}
+C {lab_pin.sym} 2020 730 0 1 {name=l_MXO_s lab=vss}
+C {lab_pin.sym} 2020 700 0 1 {name=l_MXO_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=MXS
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2220 670 2260 670 {lab=ota_out}
+N 2180 700 2120 700 {lab=cal_en}
+N 2220 730 2280 730 {lab=ota_mirror}
+C {lab_pin.sym} 2220 700 0 1 {name=l_MXS_b lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 700 0 0 {name=CX
+model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X
+}
+N 2400 670 2440 670 {lab=ota_out}
+C {lab_pin.sym} 2400 730 0 1 {name=l_CX_bottom lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=MXG
+W=22
+L=4
+nf=11
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2620 670 2660 670 {lab=pin_gate}
+N 2580 700 2520 700 {lab=ota_out}
+N 2620 730 2680 730 {lab=ceiling}
+C {lab_pin.sym} 2620 700 0 1 {name=l_MXG_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MXC
+W=21
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2820 670 2860 670 {lab=ceiling}
+N 2780 700 2720 700 {lab=vn}
+C {lab_pin.sym} 2820 730 0 1 {name=l_MXC_s lab=vss}
+C {lab_pin.sym} 2820 700 0 1 {name=l_MXC_b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 700 0 0 {name=MXP
+W=10
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 3020 730 3060 730 {lab=pin_gate}
+N 2980 700 2920 700 {lab=pin_gate}
+C {lab_pin.sym} 3020 670 0 1 {name=l_MXP_s lab=vdd}
+C {lab_pin.sym} 3020 700 0 1 {name=l_MXP_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 700 0 0 {name=MXU
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 3220 730 3260 730 {lab=pin_gate}
+N 3180 700 3120 700 {lab=cal_enb}
+C {lab_pin.sym} 3220 670 0 1 {name=l_MXU_s lab=vdd}
+C {lab_pin.sym} 3220 700 0 1 {name=l_MXU_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 700 0 0 {name=MXR
+W=40
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 3420 730 3460 730 {lab=rext}
+N 3380 700 3320 700 {lab=pin_gate}
+C {lab_pin.sym} 3420 670 0 1 {name=l_MXR_s lab=vdd}
+C {lab_pin.sym} 3420 700 0 1 {name=l_MXR_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 700 0 0 {name=MXF
+W=120
+L=2
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 3620 730 3660 730 {lab=isf}
+N 3580 700 3520 700 {lab=pin_gate}
+C {lab_pin.sym} 3620 670 0 1 {name=l_MXF_s lab=vdd}
+C {lab_pin.sym} 3620 700 0 1 {name=l_MXF_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 700 0 0 {name=MXV
+W=13.5
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 3820 730 3860 730 {lab=a}
+N 3780 700 3720 700 {lab=pin_gate}
+C {lab_pin.sym} 3820 670 0 1 {name=l_MXV_s lab=vdd}
+C {lab_pin.sym} 3820 700 0 1 {name=l_MXV_b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 700 0 0 {name=MXN
+W=2.7
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 4020 730 4060 730 {lab=tap}
+N 3980 700 3920 700 {lab=vp}
+C {lab_pin.sym} 4020 670 0 1 {name=l_MXN_s lab=vdd}
+C {lab_pin.sym} 4020 700 0 1 {name=l_MXN_b lab=vdd}
+N 60 730 60 800 {lab=cal_enb}
+N 260 670 260 800 {lab=cal_enb}
+N 320 700 320 800 {lab=cal_enb}
+N 720 700 720 800 {lab=cal_enb}
+N 3120 700 3120 800 {lab=cal_enb}
+N 60 800 3120 800 {lab=cal_enb}
+C {lab_wire.sym} 60 800 0 0 {name=l_cal_enb lab=cal_enb}
+N -80 700 -80 820 {lab=cal_en}
+N 120 700 120 820 {lab=cal_en}
+N 2120 700 2120 820 {lab=cal_en}
+N -80 820 2120 820 {lab=cal_en}
+C {lab_wire.sym} -80 820 0 0 {name=l_cal_en lab=cal_en}
+N 460 730 460 840 {lab=isf}
+N 3660 730 3660 840 {lab=isf}
+N 460 840 3660 840 {lab=isf}
+C {lab_wire.sym} 460 840 0 0 {name=l_isf lab=isf}
+N 480 670 480 600 {lab=isf_cal}
+C {lab_wire.sym} 480 600 0 0 {name=l_isf_cal lab=isf_cal}
+N 660 730 660 580 {lab=mv_feed}
+N 880 670 880 580 {lab=mv_feed}
+N 660 580 880 580 {lab=mv_feed}
+C {lab_wire.sym} 660 580 0 0 {name=l_mv_feed lab=mv_feed}
+N 520 700 520 860 {lab=vp}
+N 3920 700 3920 860 {lab=vp}
+N 520 860 3920 860 {lab=vp}
+C {lab_wire.sym} 520 860 0 0 {name=l_vp lab=vp}
+N 860 730 860 880 {lab=a}
+N 3860 730 3860 880 {lab=a}
+N 860 880 3860 880 {lab=a}
+C {lab_wire.sym} 860 880 0 0 {name=l_a lab=a}
+N 1260 730 1260 560 {lab=ota_tail}
+N 1480 670 1480 560 {lab=ota_tail}
+N 1680 670 1680 560 {lab=ota_tail}
+N 1260 560 1680 560 {lab=ota_tail}
+C {lab_wire.sym} 1260 560 0 0 {name=l_ota_tail lab=ota_tail}
+N 1120 700 1120 900 {lab=ob}
+C {lab_wire.sym} 1120 900 0 0 {name=l_ob lab=ob}
+N 1460 730 1460 540 {lab=ota_out}
+N 2060 670 2060 540 {lab=ota_out}
+N 2260 670 2260 540 {lab=ota_out}
+N 2440 670 2440 540 {lab=ota_out}
+N 2520 700 2520 540 {lab=ota_out}
+N 1460 540 2520 540 {lab=ota_out}
+C {lab_wire.sym} 1460 540 0 0 {name=l_ota_out lab=ota_out}
+N 1320 700 1320 920 {lab=rext}
+N 3460 730 3460 920 {lab=rext}
+N 1320 920 3460 920 {lab=rext}
+C {lab_wire.sym} 1320 920 0 0 {name=l_rext lab=rext}
+N 1660 730 1660 940 {lab=ota_mirror}
+N 1860 670 1860 940 {lab=ota_mirror}
+N 1720 700 1720 940 {lab=ota_mirror}
+N 1920 700 1920 940 {lab=ota_mirror}
+N 2280 730 2280 940 {lab=ota_mirror}
+N 1660 940 2280 940 {lab=ota_mirror}
+C {lab_wire.sym} 1660 940 0 0 {name=l_ota_mirror lab=ota_mirror}
+N 1520 700 1520 960 {lab=tap}
+N 4060 730 4060 960 {lab=tap}
+N 1520 960 4060 960 {lab=tap}
+C {lab_wire.sym} 1520 960 0 0 {name=l_tap lab=tap}
+N 2660 670 2660 980 {lab=pin_gate}
+N 3060 730 3060 980 {lab=pin_gate}
+N 2920 700 2920 980 {lab=pin_gate}
+N 3260 730 3260 980 {lab=pin_gate}
+N 3320 700 3320 980 {lab=pin_gate}
+N 3520 700 3520 980 {lab=pin_gate}
+N 3720 700 3720 980 {lab=pin_gate}
+N 2660 980 3720 980 {lab=pin_gate}
+C {lab_wire.sym} 2660 980 0 0 {name=l_pin_gate lab=pin_gate}
+N 2680 730 2680 520 {lab=ceiling}
+N 2860 670 2860 520 {lab=ceiling}
+N 2680 520 2860 520 {lab=ceiling}
+C {lab_wire.sym} 2680 520 0 0 {name=l_ceiling lab=ceiling}
+N 2720 700 2720 1000 {lab=vn}
+C {lab_wire.sym} 2720 1000 0 0 {name=l_vn lab=vn}
+T {cal_enb low: MPS feeds isf and MPFB joins MPF} -20 1100 0 0 0.2 0.2 {}
+T {OTA, hvt pair with bulks on vdd so ota_tail sits high enough for MXG's gate} 1180 1100 0 0 0.2 0.2 {}
+T {MXS holds ota_out at the mirror level while cal_en is high, so MXG conducts into MXU} 1780 1130 0 0 0.2 0.2 {}
+T {and the pin current is back within 0.5 us of done} 1780 1150 0 0 0.2 0.2 {}
+T {MXC caps the current of MXP from the beta multiplier's vn, so a shorted pin draws at most about} 2580 1190 0 0 0.2 0.2 {}
+T {1.5 times the sink current at tt} 2580 1210 0 0 0.2 0.2 {}
+T {rext = tap, MXF into isf = 3 x MXR} 3380 1100 0 0 0.2 0.2 {}
+T {MXV feeds MV from the pin current after calibration, so MV's density follows R_ext, not res_high_po} 3380 1130 0 0 0.2 0.2 {}
+T {MXN adds a PTAT share of about 5% to the tap, which lifts the sink at hot corners} 3380 1150 0 0 0.2 0.2 {}
+T {the sink goes as R_ext^-1.12; a new R_ext needs RVB's share of RVA + RVB scaled by the same ratio} 1860 240 0 0 0.2 0.2 {}
