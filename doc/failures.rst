@@ -71,6 +71,42 @@ Code read back as a missing vector
    The first calibrate deck that read each conversion's result set a vector named code before it
    measured v(code), and the measure failed (rf bench at tt). The conversions are measured first.
 
+One raised cascode bias for gm_sense's pfet mirrors
+   With one cascode bias for both pfet mirror branches, raised from net12, the cascode of the
+   branch that carries the larger replica current and the mirror device of the other branch
+   could not both keep 50 mV of vds - vdsat over the corners and the fast, 85 C, 1.7 V crossing
+   (calib bench operating points at the calibrated code). There are now two biases, low and high,
+   and the chop swaps which side takes which, so the side with the larger current always takes
+   the lower one.
+
+The fast, hot crossing lost sense headroom when M1 went to 4 um fingers
+   With M1 and the replicas in 4 um fingers, the fast, 85 C, 1.7 V crossing calibrates to code 15
+   rather than 29, and the high cascode bias left MPBC (or MPAC in the chopped state) at 47 mV of
+   vds - vdsat, under the own row's 50 mV (calib bench at the crossing, schematic of gm_sense).
+   The sum of the cascode's and the mirror device's margins is fixed by the mirror device's VSG,
+   so only the bias can share it out. MPXH went from 3.9 to 4.5 um, which raises the high bias:
+   the least margin is then 60 mV at both ss_hot and the crossing (calib bench). 5.0 um gave 60 mV
+   at the crossing but left MPB 55 mV at ss_hot.
+
+Follower sink: four references tried for the fast, hot crossing
+   The follower sink's reference was a VGS over res_high_po. It gave 4.58 mA at ss_hot and 5.93
+   mA at ff_cold, so tt carried 0.8 mA above the 4.3 mA floor, and 4.03 mA at fast, 85 C, 1.7 V
+   with the resistors 1% high (DR29).
+
+   1. The VGS-over-R current, the beta multiplier's current, and a mix of the two: both fall to
+      0.72 and 0.79 of tt at the crossing (operating points with the code held), so no mix holds.
+   2. A larger MV (1.4/0.6) in the VGS-over-R branch: 0.76 of tt at the crossing, and 3% less at
+      the slow corners.
+   3. Prototypes of a reference from R_ext after calibration gave 4.35 and 4.33 mA at the
+      crossing (rf bench at the crossing, schematic), with 4.52 to 4.64 mA over the four corners
+      and about 18.0 mW at tt.
+   4. The reference as built: after calibration an OTA forces a tap of MV's VGS onto the rext pin
+      through MXR, so the pin current is that VGS over R_ext; MXF copies it into isf, MV is fed
+      from the pin current, so its density follows R_ext and not res_high_po, and MXN adds a PTAT
+      share of about 5% to the tap. MXC caps the current for a shorted pin. The sink holds 4.53 to
+      4.55 mA over the four corners (rf bench, core extracted); the crossing's figure is in
+      doc/crossings.rst.
+
 RF path
 -------
 
@@ -141,6 +177,48 @@ IIP3 at ff_cold
    1.25 dB in place of 0.97 dB, since ff_cold's gain rises (rf and chain benches per corner, core
    extracted).
 
+Input match detuned by the drawn core
+   The third-order input network (Lpad at the pad, Lser, a MIM at the tap of the gate coil, Lg1)
+   gave S11 of -10.8 to -11.5 dB at the four corners on the schematic of lna_core, but -6.1 to
+   -8.5 dB with the core extracted (rf bench at each corner). M1's drawn capacitance moves the
+   real part of the gate impedance away from 50 ohm over the band. Three attempts, with the
+   specification's limits on NF and on the S21 spread held:
+
+   1. A wider M1 with one series resonance (total inductance about 3.1 nH): the real part of the
+      input never reached 50 ohm (at most 24.9 ohm), and at the planned current NF at ss_hot rose
+      to 6.18 dB (schematic runs of stage 1).
+   2. A second-order band-pass at the pad (a shunt Lpad ahead of the series resonance) did not
+      hold -10 dB over the whole band with NF at ss_hot under 5.5 dB on the schematic of stage 1,
+      so a third pole was added at the tap of the gate coil.
+   3. The third-order network tuned on the schematic and re-tuned on a characterisation of the
+      extracted core at each corner (S parameters and noise of stage 1 with the network as a
+      two-port, searched over the four element values): S11 of -10 dB at every corner costs NF of
+      about 6.3 dB at ss_hot, a network with -8.5 dB at worst costs 5.46 dB, and one with the
+      better match raises ff_cold's gain so that the S21 spread at 4 GHz leaves 1.5 dB. 45 fF
+      less at g1, an Ls1 of 1.1 nH or five codes more of M1 current gave 6.08 to 6.27 dB with the
+      match at -10 dB.
+
+   The schematic-tuned network is kept: with the core extracted S11 is -6.1 to -8.5 dB, a gain of
+   1.3 to 3.6 dB on the single series resonance (-4.8 dB), and NF and the spread hold. The own
+   row input_match and the stretch row s11 stay in signoff/pending with these figures.
+
+The match MIM slowed g1's settling at ss_cold
+   The 0.62 pF MIM at the tap of the gate coil sits on g1's bias filter through Lg1, and at
+   ss_cold g1 had not settled within the calibration's two-period hold of each trial code, so
+   the code moved (rf bench at ss_cold). RF1 was halved (43 um of res_high_po).
+
+4 um fingers moved the ff_cold code
+   Taking M1 and the replicas from 5 um to 4 um fingers (so that the gate poly is contacted at
+   both ends of a shorter finger) changed the replica's width bin in the kit's model, and the
+   calibrated code at ff_cold rose from 4 to 9, with the fast, hot crossing from 29 to 15 (rf
+   and calib benches). Both lie inside code_range's margin, so the DAC was kept.
+
+S21 spread with a floor and finger change in stage 2
+   While the follower sink still spread over the corners, the better-matched networks left a
+   spread of S21 at 4 GHz of 1.8 to 1.9 dB on the schematic. A larger share of M3's floor
+   current (MPF3 11 um, MP3 45 um) gave 1.835 dB and M3 and MB3 in 4 um fingers 1.90 dB (rf
+   bench at the four corners, schematic), so neither was kept.
+
 Benches
 -------
 
@@ -177,6 +255,17 @@ Bias loop opened at MPR's gate read a phase margin of 418 degrees
    ss_cold). Every path of the loop passes MIA's gate, and the loop is now opened there: 87.7 to
    88.5 degrees at the four corners.
 
+The chain bench's tone rectified in the gain stages
+   With the chain's 4 GHz tone at -30 dBm, the supply power read 2 us after done was 1% above the
+   held-code operating point at tt: the tone's rectified current in the gain stages adds to the
+   supply current (chain bench against benches/held_power.sp). The tone is -40 dBm.
+
+The chain bench read the bias while it settled
+   Power and gain were read 5 to 35 ns after done, while the gate filters of M1 and M3 still
+   settled from the last trial codes (DR27): 19.72 mW and 14.54 dB at tt against 18.97 mW at the
+   held-code operating point. The chain bench now reads them in a window that starts 2 us after
+   done and checks the power against the held-code operating point at the found code.
+
 Layout
 ------
 
@@ -192,6 +281,23 @@ Ripple and noise rose with the drawn core
    tt (limit 2.5 dB), with at most 2.42 dB over the 8 samples. With stage 2 on MX2 and 2 nH gate
    coils the ripple with the core extracted is 0.65 to 1.09 dB over the corners (whole sign-off
    run), and NF is 4.36 dB at tt and 5.21 dB at ss_hot.
+
+A gate contact at one end of each finger
+   At L = 0.15 um the kit's generator gives each finger one gate contact, at alternate ends, so a
+   5 um finger of M1 had about 536 ohm and the 48 fingers 11.2 ohm, with contacts at 152 ohm a
+   cut in series (DR24). The redrawn core flattens each RF device and lays a poly bar across
+   both ends of its fingers with two rows of contacts under a metal 1 bar, so every finger is
+   contacted at both ends (fillband/resistance.py gives each device's figure).
+
+Metal on M1's drain strips
+   A metal 1 link joining a unit's two gate bars beside M1's drain strips costs gate-drain
+   capacitance, and metal 2 along the whole of M1's outer gate bars cost g1 about 4 fF, mostly to
+   the drain strips (extracted core). M1's outer bars are fed from the ends of the block in metal
+   3, and only the replica's units carry the link.
+
+Wide-metal spacing at the dummies
+   A metal 1 cover over a dummy wider than 3 um falls under the kit's wide-metal spacing rule and
+   failed DRC (signoff run signoff/lna_core.toml). Each cover stays under 3 um.
 
 Open
 ----

@@ -1072,7 +1072,7 @@ C {lab_pin.sym} 7260 200 0 0 {name=l150 lab=cascode_a}
 C {lab_pin.sym} 6740 200 0 0 {name=l151 lab=cascode_b}
 C {lab_pin.sym} 7780 200 0 0 {name=l152 lab=cascode_b}
 C {sky130_fd_pr/pfet_01v8.sym} 9600 1000 0 0 {name=MPXH
-W=3.9
+W=4.5
 L=1
 nf=1
 mult=1
@@ -1089,7 +1089,7 @@ C {lab_pin.sym} 9620 970 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 9620 1000 0 1 {name=l154 lab=vdd}
 C {lab_pin.sym} 9620 1030 0 1 {name=l155 lab=cascode_high}
 C {lab_pin.sym} 9580 1000 0 0 {name=l156 lab=cascode_high}
-T {3.9/1: high cascode bias, about 80 mV above the low one} 9645 988 0 0 0.15 0.15 {}
+T {4.5/1: high cascode bias, above the low one; 4.5 shares the margin between MPBC at fast, hot and MPB at ss_hot} 9645 988 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9600 800 0 0 {name=MPXHOFF
 W=0.5
 L=0.15
