@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/crossings"
-BENCHES = ("calib", "startup", "rf")
+BENCHES = ("calib", "startup", "rf", "rf_resistance")
 CROSSINGS = (
     ("ss_cold_1v9_high", "ss", 1.9, -20, "high", 1.01, "slow devices, cold, 1.9 V, resistors and capacitors high"),
     ("ff_hot_1v7_high", "ff", 1.7, 85, "high", 0.99, "fast devices, 85 C, 1.7 V, resistors and capacitors high"),
@@ -75,10 +75,11 @@ def main():
 
 
 def write_record(results, commit):
-    rows = {"calib": ("fullscale_mv", "code0_mv", "code31_mv", "trip_offset_mv"),
+    rows = {"calib": ("fullscale_mv", "code0_mv", "code31_mv", "trip_offset_mv", "headroom_mv"),
             "startup": ("iref_ratio", "idac_ua", "isf_ua"),
             "rf": ("code", "s21_min_db", "ripple_db", "nf_max_db", "s21_4g_db", "k_min", "delta_max", "ring_ratio",
-                   "ring_tail", "sink_ma")}
+                   "ring_tail", "sink_ma", "s11_max_db"),
+            "rf_resistance": ("code", "s21_min_db", "nf_max_db", "s11_max_db")}
     text = ["Crossings", "=========", "",
             "The blocks' shortest benches were run once at the crossings of the specification's ranges that lie",
             "outside the four corners, by ``make crossings`` (``fillband/crossings.py``) at commit",

@@ -621,7 +621,8 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 N 1420 730 1460 730 {lab=ota_out}
-N 1380 700 1320 700 {lab=rext}
+N 1380 700 1340 700 {lab=ota_in}
+C {lab_pin.sym} 1340 700 0 0 {name=l_MXA_g lab=ota_in}
 N 1420 670 1480 670 {lab=ota_tail}
 C {lab_pin.sym} 1420 700 0 1 {name=l_MXA_b lab=vdd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 700 0 0 {name=MXB
@@ -889,7 +890,6 @@ N 2440 670 2440 540 {lab=ota_out}
 N 2520 700 2520 540 {lab=ota_out}
 N 1460 540 2520 540 {lab=ota_out}
 C {lab_wire.sym} 1460 540 0 0 {name=l_ota_out lab=ota_out}
-N 1320 700 1320 920 {lab=rext}
 N 3460 730 3460 920 {lab=rext}
 N 1320 920 3460 920 {lab=rext}
 C {lab_wire.sym} 1320 920 0 0 {name=l_rext lab=rext}
@@ -929,3 +929,47 @@ T {rext = tap, MXF into isf = 3 x MXR} 3380 1100 0 0 0.2 0.2 {}
 T {MXV feeds MV from the pin current after calibration, so MV's density follows R_ext, not res_high_po} 3380 1130 0 0 0.2 0.2 {}
 T {MXN adds a PTAT share of about 5% to the tap, which lifts the sink at hot corners} 3380 1150 0 0 0.2 0.2 {}
 T {the sink goes as R_ext^-1.12; a new R_ext needs RVB's share of RVA + RVB scaled by the same ratio} 1860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 700 0 0 {name=MXI
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4420 670 4460 670 {lab=rext}
+N 4380 700 4320 700 {lab=cal_enb}
+N 4420 730 4460 730 {lab=ota_in}
+C {lab_pin.sym} 4460 670 0 1 {name=l_MXI_d lab=rext}
+C {lab_pin.sym} 4320 700 0 0 {name=l_MXI_g lab=cal_enb}
+C {lab_pin.sym} 4460 730 0 1 {name=l_MXI_s lab=ota_in}
+C {lab_pin.sym} 4420 700 0 1 {name=l_MXI_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4640 700 0 0 {name=MXH
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4660 670 4700 670 {lab=ota_in}
+N 4620 700 4560 700 {lab=cal_en}
+N 4660 730 4700 730 {lab=tap}
+C {lab_pin.sym} 4700 670 0 1 {name=l_MXH_d lab=ota_in}
+C {lab_pin.sym} 4560 700 0 0 {name=l_MXH_g lab=cal_en}
+C {lab_pin.sym} 4700 730 0 1 {name=l_MXH_s lab=tap}
+C {lab_pin.sym} 4660 700 0 1 {name=l_MXH_b lab=vss}
+T {MXI joins the OTA to the pin only after calibration, and MXH holds its input at the tap meanwhile,} 4280 780 0 0 0.2 0.2 {}
+T {so the OTA neither loads the pin nor carries the comparator's kick during the search} 4280 800 0 0 0.2 0.2 {}
