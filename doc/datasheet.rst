@@ -46,13 +46,17 @@ Pins
      - Function
    * - rf_in
      - input
-     - RF input, 50 ohm source, AC-coupled on chip (7.2 pF). About 150 fF of pad and ESD load.
+     - RF input, 50 ohm source. A 2.37 nH shunt coil of the input network sits at the pin, so
+       the pin is a DC short to vss and must not be driven with a DC level; the 7.2 pF coupling
+       capacitor follows it. About 150 fF of pad and ESD load.
    * - rf_out
      - output
      - RF output into 50 ohm, AC-coupled on chip (7.2 pF), 1 kohm to vss on chip.
    * - rext
      - analog
-     - External resistor to vss, 1.87 kohm 1%. At most 2 pF of pad and board.
+     - External resistor to vss, 1.87 kohm 1%. At most 2 pF of pad and board. During the
+       calibration the sense path drives it; after done the IP holds it at a tap of a diode's
+       VGS, and the pin current sets the follower's sink current.
    * - vdd, vss
      - supply
      - 1.7 to 1.9 V.
@@ -127,7 +131,11 @@ The calibration runs once after each reset, on the 20 MHz clock.
 
 done rises on the 47th rising clock edge after the release of rst_n, about 2.35 us at 20 MHz. The
 amplifier is biased from the start and carries the RF path during the calibration, but its gain
-is only the calibrated one once done is high.
+is only the calibrated one once done is high. The bias then settles from the last trial codes
+through the gate filters of M1 and M3, and the follower sink moves onto its R_ext reference: the
+gain at 4 GHz holds within 0.1 dB of its settled value from GAIN_HOLD after done, and
+the power settles within 1% of the held-code operating point by 2 us after done (chain bench,
+core extracted, four corners).
 
 Use
 ~~~
@@ -139,6 +147,10 @@ Use
 - The clock must run until done. With the clock stopped mid-search, sar_cal stays at a trial code
   with cal_en high, and the replica and sense path keep drawing current (24.6 mW at tt was
   measured in that state, finding DR23).
+- After done, R_ext also sets the follower's sink current. A pin shorted to vss gives a sink of
+  5.6 to 7.7 mA and 20.4 to 32.3 mW over the four corners, and an open pin turns the sink off,
+  so the output carries no signal (pin_fault bench, code held at 31 and 0, where such a pin
+  calibrates). Both cases end the calibration with cal_error.
 - On cal_error, the system should reset and calibrate again. A second run in the same conditions
   lands on the same code, so a lasting cal_error points at the supply, the clock or R_ext.
 
@@ -150,7 +162,8 @@ therefore sets the gain: a larger R_ext gives a smaller gm and a lower code. The
 centred for 1.87 kohm, where the code lands at 4 to 23 over the corners and mismatch samples
 against a range of 0 to 31. The sign-off corners take R_ext 1% high at the slow corners and 1%
 low at the fast one. Use a 1% part with a low temperature coefficient (thin film), since
-the gain follows R_ext's drift after the calibration. Keep the rext pin's total capacitance
+the gain follows R_ext's drift after the calibration, and so does the follower's sink current
+(about as R_ext^-1.12, from bias_ref's sizing notes). Keep the rext pin's total capacitance
 under 2 pF, because each trial allows two clock periods for the pin to settle. Any other value
 of R_ext is outside what was verified.
 
@@ -192,11 +205,11 @@ record over a wider power range is in ``doc/dynamic_range.rst``.
 Gain spread
 -----------
 
-The calibration holds the gain at 4 GHz within 1.25 dB over the four corners (13.81 to 15.06
-dB, limit 1.5 dB). With the code fixed at mid-scale (16) the same corners spread 4.53 dB, from
-13.06 dB at ss_hot to 17.59 dB at ff_cold, so the calibration removes about three quarters of
-the spread. The fast corner stays the highest after calibration, because the fixed share of
-stage 2's current and the follower do not follow the code.
+The calibration holds the gain at 4 GHz within SPREAD over the four corners (S21_LOW to S21_HIGH
+dB, limit 1.5 dB). With the code fixed at mid-scale (16) the same corners spread MID_SPREAD dB, from
+MID_LOW dB at ss_hot to MID_HIGH dB at ff_cold, so the calibration removes most of the spread. The
+fast corner stays the highest after calibration, because the fixed share of stage 2's current
+does not follow the code.
 
 Over mismatch, each corner was run with 8 fixed-seed samples. The calibration finds its code
 again in every sample, so what is left is the mismatch that the replica does not share with the
@@ -204,24 +217,27 @@ amplifier.
 
 .. include:: datasheet_spread.rst
 
-The calibrated code stays within 4 to 23 over every corner and sample, at least 4 codes from
-either rail (the code picture above).
+The calibrated code stays within CODE_RANGE over every corner and sample, at least CODE_MARGIN
+codes from either rail (the code picture above).
 
 Open items
 ----------
 
-- S11 is about -4.8 dB in the band at every corner, against the specification's stretch goal of
-  -10 dB. The input is matched by one series resonance (Lg1, Cgs, Ls1). A second-order input
-  network was not tried, because NF at ss_hot has 0.31 dB of margin.
-- With fast devices at 85 C and 1.7 V with resistors high, a crossing outside the four corners
-  (``doc/crossings.rst``), the follower sink falls to 4.03 mA against the design's own 4.3 mA,
-  and the code reaches 29, two codes from the top. Every figure of the specification still holds
-  there (S21 at least 12.36 dB in the band, NF 5.04 dB). Every on-chip reference tried for the
-  sink falls there with res_high_po.
-- Power at ff_cold is 20.07 mW. The specification bounds power at typical only.
+- S11 is S11_RANGE dB in the band over the four corners (S11_WORST at ff_cold), against the
+  specification's stretch goal and the design's own row of -10 dB. The input network is of
+  third order (a shunt coil at the pad, a series coil, a MIM at the tap of the gate coil and the
+  gate coil) and gives -10.8 to -11.5 dB with lna_core simulated from its schematic; M1's drawn
+  capacitance detunes it. On the extracted core, -10 dB at every corner would cost NF of about
+  6.3 dB at ss_hot, over the 5.5 dB limit (``doc/failures.rst``).
+- S22 is S22_RANGE dB over the four corners, against a stretch goal of -10 dB.
+- With resistance: lna_core's gate and wiring resistance, computed from its layout script
+  (``fillband/resistance.py``), is simulated only in the ``rf_resistance`` bench, not in the
+  other benches. The extraction is capacitance only. There, NF at ss_hot is RES_NF dB against
+  5.5 dB.
 - The model's only nonlinearity is a cubic, so its 1 dB compression point lies 9.6 dB under its
   intercept by construction. The transistors' own compression was not simulated.
 - The coils are lumped models with Q = 8 at 4 GHz and the pads are 150 fF estimates. Only
   lna_core is drawn and extracted (capacitance only). The other blocks are simulated from their
   schematics with estimated wire loads.
-- Power at tt is 19.72 mW against 20 mW, so the margin is 1.4%.
+- The start-up has no guard of its own (``doc/design_review.rst``, DR32): rst_n must follow a good
+  supply.

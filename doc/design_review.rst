@@ -243,3 +243,154 @@ extracted (capacitance only), on the commit that added them, unless the entry sa
      - Not mixed. The sink mirror was sized for matching, and the crossing that still misses is
        listed.
      - Own row follower_sink; doc/crossings.rst.
+
+Review of the third landing
+---------------------------
+
+The third landing, signed off with lna_core extracted with capacitance only, was read again as a
+design review (DR24 to DR32). Before the core was redrawn and the input network chosen, the
+changed plan for stage 1 and the layout was written down in a few lines (M1 and the replicas in a
+centre-fed common-centroid block with gate bars at both ends of every finger, wiring resistance
+computed from the layout script, a wider M1 on a lower-Q series resonance or a band-pass input)
+and given with the specification to one more reviewer, who had no part in it and tried to break
+it with concrete cases, worked by hand and with short schematic runs. Its six findings are R8 to
+R13. Figures in the last column come from the whole sign-off run of ``signoff/fillband.toml``
+with lna_core extracted (capacitance only) on the commit that added them, unless the entry says
+otherwise; "with resistance" means the ``rf_resistance`` bench, which puts the gate and wiring
+resistance of ``fillband/resistance.py`` in series at the extracted core's RF devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR24
+     - M1's 48 fingers of 5 um had one gate contact each, at alternate ends: about 11.2 ohm of
+       poly in series with the input, which no simulation held, since nfet_01v8 has no gate
+       resistance. With it NF at ss_hot was 6.02 dB.
+     - high
+     - Every RF device is flattened and gets a poly bar across both ends of its fingers with two
+       rows of contacts; M1 and the replicas in 4 um fingers. ``fillband/resistance.py`` computes
+       each device's gate resistance from the layout script's sizes and the kit's sheet and
+       contact resistances: M1 2.83 ohm, M2 7.66, M3 8.17, M4 9.92, MRA and MRB 11.6 ohm.
+     - Own rows nf_resistance, s21_resistance and input_match_resistance at four corners
+       (bench rf_resistance); tests/test_resistance.py.
+   * - DR25
+     - The matched row's g1, s1, x1 and replica tracks, 88 um of narrow metal 2 fed from one end,
+       took NF at ss_hot to 7.21 dB and moved the code, since the replica's source track carried
+       a quarter of M1's current on the same width. Magic's RC extraction writes resistors of
+       1e7 to 3e8 ohm on vss and the CG gate nets.
+     - high
+     - M1 and the replica pair in a two-row block fed from its centre: g1, s1 and x1 leave in
+       metal 4 from the middle, the replica's source links are sized so that its source
+       resistance times its width equals M1's. Wiring resistance of every RF net from
+       ``fillband/resistance.py`` (g1 0.40, s1 0.71, x1 0.79, sa and sb 2.83 ohm and the rest in
+       the README). The RC netlist was read once more for the redrawn core and is still not
+       used: a 'tool:' row in ``signoff/pending`` says what it holds.
+     - Bench rf_resistance and its own rows; the codes with resistance lie within 1 to 3 codes of
+       those without.
+   * - DR26
+     - About 26 fF of replica tracks landed on g1, costing 0.29 dB of NF at ss_hot, and A and B
+       were not symmetric about g1 and x1.
+     - medium
+     - g1 runs in the channel between the two rows and narrows over the replica, where a metal 1
+       shield on its own substrate tap lies between it and the replica's inner gate bars. A and
+       B are mirror images about the channel.
+     - Extracted core (``signoff run signoff/lna_core.toml``): the largest replica coupling to g1
+       is 0.84 fF (vbp and vbm); x1 to sa and sb 1.33 and 1.32 fF. Row nf.
+   * - DR27
+     - The chain bench read power and gain 5 to 35 ns after done, while the gate filters still
+       settled.
+     - medium
+     - The chain bench reads both in a window from 2 us after done and runs
+       ``benches/held_power.sp`` at the found code; it also times when the gain holds within
+       0.1 dB of its settled value.
+     - Own row power_settled (at most 1%); rows chain and power. The datasheet gives the time.
+   * - DR28
+     - gm_sense's pfet cascodes ran out of headroom (MP1C in triode at ss_hot, three devices
+       under -30 mV at the fast, 85 C, 1.7 V crossing), and the rext pass gate dropped 180 mV.
+     - medium
+     - Two cascode biases, low and high, swapped by the chop so that the side with the larger
+       current takes the lower; wider cascodes; a low-Vt pfet alone as the pin switch. MPXH 4.5
+       um once M1's finger change moved the crossing's code.
+     - The calib bench prints the least vds - vdsat over both chop states; own rows
+       sense_headroom (four corners) and sense_headroom_fast_hot.
+   * - DR29
+     - The follower sink's VGS-over-R reference spread from 4.58 to 5.93 mA, so tt carried 0.8 mA
+       above the floor, and fell to 4.03 mA at the fast, hot crossing.
+     - medium
+     - After calibration the sink is referred to R_ext: an OTA forces a tap of MV's VGS onto the
+       rext pin, the pin current is copied into isf, and MV is fed from the pin current so that
+       its density follows R_ext. A cap on the copy bounds a shorted pin. The OTA reaches the pin
+       through a switch that is open during the calibration, so it does not load the comparator.
+     - Row follower_sink over 8 samples at four corners; own rows power_tt_settled (at most
+       18 mW), sink_loop_margin and sink_short_pin; the crossing in doc/crossings.rst.
+   * - DR30
+     - The input was matched at one frequency: S11 -4.8 dB at every corner.
+     - medium
+     - A third-order input network: a shunt coil at the pad, a series coil, a 0.62 pF MIM at the
+       tap of the gate coil and Lg1 4.5 nH, with M1 kept at 240 um. On the schematic it gives
+       -10.8 to -11.5 dB; with the core extracted -6.1 to -8.5 dB. Three attempts and the
+       analysis of what -10 dB would cost are in doc/failures.rst.
+     - Own row input_match and stretch row s11, both listed in ``signoff/pending`` with their
+       best figures; S22 printed (stretch row s22).
+   * - DR31
+     - RD2 and RD4 damp the CG gate coils without counting M2's and M4's own gate poly.
+     - low
+     - RD2 and RD4 widened (3.3 to 4.11 um and 2.04 to 2.44 um) by the CG devices' distributed
+       gate poly, 4.9 and 6.7 ohm. With the contacts and bars, ``fillband/resistance.py`` gives M2
+       7.66 and M4 9.92 ohm, so each gate path now damps about 3 ohm more than RD2 or RD4 did
+       alone.
+     - Rows k_factor, delta, ringdown and ring_tail over 8 samples at four corners; row nf.
+   * - DR32
+     - The start-up has no guard of its own: a reset released before the reference is up ends
+       at code 31 with cal_error, and a stopped clock holds a trial code with no flag.
+     - low
+     - Not built in this landing: a reference-good signal holding sar_cal in its settling wait
+       comes with the low-power mode.
+     - None yet; listed in ``signoff/pending`` as start_guard.
+   * - R8
+     - (Review of the changed plan.) A wider M1 on one series resonance of about 3.1 nH never
+       presents 50 ohm: the real part of the input reaches at most 24.9 ohm.
+     - high
+     - No wider M1; the band-pass network of DR30 keeps M1 at 240 um.
+     - Rows input_match and nf.
+   * - R9
+     - (Review of the changed plan.) A wider M1 at the planned current lowers its current
+       density, and NF at ss_hot rises to 6.18 dB.
+     - high
+     - M1 kept at 240 um and 12 uA/um at tt.
+     - Rows nf and nf_resistance.
+   * - R10
+     - (Review of the changed plan.) The kit's generator contacts each finger at one end only,
+       alternately, and a licon is about 152 ohm a cut, so a gate figure that counts poly alone
+       is several times too low.
+     - medium
+     - Gate bars with two rows of contacts at both ends of every RF finger; the resistance
+       module counts every contact and via by its cuts.
+     - tests/test_resistance.py; bench rf_resistance.
+   * - R11
+     - (Review of the changed plan.) 18 mW at tt needs the follower sink at 4.59 mA or less there.
+     - medium
+     - Sink referred to R_ext (DR29).
+     - Own row power_tt_settled; row follower_sink.
+   * - R12
+     - (Review of the changed plan.) A resistance run with a poly-only figure, or only at the four
+       corners, would miss the contacts and the hot, fast crossing, where the code moves most.
+     - medium
+     - The module counts contacts and vias; ``make crossings`` runs rf_resistance at each
+       crossing.
+     - Bench rf_resistance; doc/crossings.rst.
+   * - R13
+     - (Review of the changed plan.) A common-centroid block fed from its centre needs M1's units
+       in a multiple of four and each replica's units centred on M1, or the centroid and the
+       centre feed part.
+     - low
+     - Two rows of equal 3-finger units: M1 20 units, each replica 5, with dummies at the ends,
+       MRA in the middle of the lower row and MRB mirrored in the upper.
+     - lna_core.toml: LVS, the replica gm row and the planted fault
+       (replica strips on M1's bars, caught by LVS).

@@ -107,6 +107,15 @@ Follower sink: four references tried for the fast, hot crossing
       4.55 mA over the four corners (rf bench, core extracted); the crossing's figure is in
       doc/crossings.rst.
 
+The sink reference's OTA moved the comparator's trip
+   With the OTA's input pair (hvt pfet 80/2) on the rext pin, the comparator's trip at tt moved
+   from -0.82 to -8.26 mV (calib bench, trip run), about a quarter of a code, while ss_hot,
+   ss_cold and ff_cold stayed within 2 mV. An ideal buffer between the pin and the OTA's gate
+   brought it back to -0.81 mV, so the cause was the OTA's 1.4 pF gate on the pin, which leaves
+   the comparator's kickback unequal on its two inputs. MXI (nfet 4/0.15, on after done) now joins
+   the OTA to the pin, and MXH holds the OTA's input at the tap during the calibration: -0.81 mV
+   at tt and under 2.1 mV at every corner.
+
 RF path
 -------
 

@@ -8,14 +8,14 @@ start-up a successive-approximation loop sets the bias so that a replica's gm ti
 1% resistor equals a fixed ratio of on-chip resistors, so gain holds over process and temperature.
 
 ```
-                 vdd                    vdd                    vdd
-                  |                      |                      |
-               Ld1 (k1) Lgc1          Ld2 (k2) Lgc2             |
-                  |    \  |              |    \  |              |
- rf_in --Cin-- Lg1 -- M1/M2 cascode --Cc-- M3/M4 cascode -- M5 follower --Cout-- rf_out
-                        |                       |               |
-                       Ls1                     Ls3            M6 sink <-- isf
-                        |
+                       vdd                    vdd                    vdd
+                        |                      |                      |
+                     Ld1 (k1) Lgc1          Ld2 (k2) Lgc2             |
+                        |    \  |              |    \  |              |
+ rf_in -Cin- Lser -+- Lg1 -- M1/M2 cascode --Cc-- M3/M4 cascode -- M5 follower --Cout-- rf_out
+   |               |            |                       |               |
+  Lpad             Cm          Ls1                     Ls3            M6 sink <-- isf (R_ext)
+                                |
           VB (Mb) <-- bias_dac 2(2 + code)/4.5 <-- bias_ref (beta multiplier, start-up)
             |
    replica pair Mra/Mrb -- gm_sense -- rext pin (R_ext to vss)
@@ -25,9 +25,13 @@ start-up a successive-approximation loop sets the bias so that a replica's gm ti
                                    sar_cal (SystemVerilog, 20 MHz) --> code[4:0]
 ```
 
-The coils and transformers are lumped models with Q = 8 at 4 GHz (`spice/coils.sp`). Leaf cells
-are xschem schematics in `xschem/`, netlisted into `build/xschem/` by the Makefile. The levels
-above them are hand-written SPICE in `spice/`. The calibration logic is `rtl/sar_cal.sv`; in every
+The input is matched by a third-order network: a shunt coil Lpad at the pad, the coupling
+capacitor, a series coil Lser, a 0.62 pF MIM Cm at the tap, and the gate coil Lg1 with Ls1 and
+M1's gate. The follower sink's current is referred to R_ext once the calibration has ended: an
+OTA in bias_ref forces a tap of a diode's VGS onto the rext pin, and the pin current is copied
+into the sink's mirror. The coils and transformers are lumped models with Q = 8 at 4 GHz
+(`spice/coils.sp`). Leaf cells are xschem schematics in `xschem/`, netlisted into
+`build/xschem/` by the Makefile. The levels above them are hand-written SPICE in `spice/`. The calibration logic is `rtl/sar_cal.sv`; in every
 transistor run it is the RTL itself, run by Icarus through ngspice's d_cosim, and every digital
 pin crosses into the analog blocks through a kit standard cell (sky130_fd_sc_hd__buf_2).
 
@@ -66,11 +70,11 @@ substitute was needed.
 |---|---|---|
 | lna_core | xschem | g1 s1 x1 s2 g2c d1 g3 s3 x2 s4 g4c d3 vb ib3 vc vbp vbm ra rb vdd vss |
 | sf_buffer | xschem | in out isf vdd vss |
-| bias_ref | xschem | idac isf isense ifloor vdd vss |
+| bias_ref | xschem | idac isf isense ifloor rext cal_en vdd vss |
 | bias_dac | xschem | iin code4 code3 code2 code1 code0 vb ib3 vdd vss |
 | gm_sense | xschem | vb vbp vbm ra rb rext vref isense chop cal_en vdd vss |
 | comparator | xschem | inp inn clk cal_en q vdd vss |
-| coils | SPICE | nin g1 s1 x1 s2 d1 g2c s3 x2 s4 d3 g4c vc vdd vss |
+| coils | SPICE | rf_in nin gm1 g1 s1 x1 s2 d1 g2c s3 x2 s4 d3 g4c vc vdd vss |
 | lna_amp | SPICE | rf_in rf_out vb ib3 isf vbp vbm ra rb vdd vss |
 | logic_io | SPICE | the kit buffers between the logic and the analog blocks |
 | fillband_lna | SPICE | rf_in rf_out rext cmp_clk_l chop_l cal_en_l code4_l .. code0_l q_l vdd vss |
@@ -175,10 +179,11 @@ taken.
 | the rest | 5.2% |
 
 `doc/poles.rst` and `doc/poles.png` (made by `make poles`) show pole converging in stage 1 from
-rational fits of its AC response. With the transformer coupled, the CG gate coil pulls the
-second pole pair from 6.69 to 6.15 GHz, toward the first at 4.7 to 4.9 GHz, and the negative
-coupling lowers that pair's Q from 10.2 to 2.88, which flattens the two peaks. The gate coils are
-2 nH. With 2.5 nH the least K fell to 52 at ff_cold and the gain peaked at 5.6 GHz, above the band
+rational fits of its AC response (schematic, tt, code 16, fits of sixth order since the
+third-order input network adds its own poles). With the transformer coupled, the CG gate coil
+pulls the second pole pair from 7.12 to 6.40 GHz, toward the first at 5.2 to 5.7 GHz, and with
+the gate coil in place the negative coupling lowers that pair's Q from 15.4 to 2.72, which
+flattens the two peaks. The gate coils are 2 nH. With 2.5 nH the least K fell to 52 at ff_cold and the gain peaked at 5.6 GHz, above the band
 (small-signal runs with the code held), so 2 nH was kept and checked by the kick at every corner.
 
 ## Layout
@@ -186,28 +191,70 @@ coupling lowers that pair's Q from 10.2 to 2.88, which flattens the two peaks. T
 The core, lna_core, is drawn in Magic by `layout/lna_core.tcl` (`make layout` writes
 `build/layout/lna_core.gds`, and `make layout-png` draws `doc/layout.png` with
 `layout/plot.py`). Every device comes from the kit's generators, and every size is a variable at
-the top of the script. M1 and the two replicas share one row of 2-finger units with a dummy at
-each end. Each half of the row holds half of every device and the right half mirrors the left,
-so the three devices share one centroid. Transistors, the gate-oxide capacitor MX2 and the small
-poly resistors sit on one line over a substrate tap strip. The high-resistance poly resistors and
-the MIMs sit above them, and a channel of metal 2 buses between the two joins them. Devices reach
+the top of the script. M1 and the two replicas form one common-centroid block of two rows of
+3-finger units of 4 um fingers on either side of a channel that carries g1: M1 has 20 units, each
+replica 5, with a dummy at each end of each row. MRA's units sit in the middle of the lower row
+and MRB's, mirrored, in the middle of the upper row, with M1's units on both sides, so each
+replica is centred on M1 along its row and the pair is centred on M1 across the rows. g1, s1
+and x1 leave the block from its middle in metal 4, so every strap is fed from its centre. Over
+the replica, g1 narrows and a metal 1 shield on its own substrate tap lies between it and the
+replica's inner gate bars. The replica's source links are sized so that its source resistance
+times its width equals M1's, so the replica sees M1's current density with the wiring in place.
+Every RF device (M1 to M4, the replicas and their cascodes) is flattened and gets a poly bar
+across both ends of its fingers, with two rows of contacts under a metal 1 bar, so each finger is
+contacted at both ends. The other transistors, the gate-oxide capacitor MX2 and the small poly
+resistors sit on one line over a substrate tap strip. The high-resistance poly resistors and the
+MIMs sit above them, and a channel of metal 2 buses between the two joins them. Devices reach
 the buses in metal 3 and passives in metal 4. CVC (80 um square) is drawn as 3 x 3 units of
 26.67 um, since the kit's generator stops at 30 um. Every other size is the schematic's.
 
 ![lna_core](doc/layout.png)
 
 `signoff run signoff/lna_core.toml` checks DRC (KLayout and Magic), LVS, extraction, one row on
-the core alone and a planted layout fault (replica B's units drawn onto replica A's tracks, which
-LVS catches). The row is replica A's gm at 100 uA into vb through Mb, with both gates on vb and
-the drains held at 1.1 V (`benches/core_replica.sp`, extracted, from that run).
+the core alone and a planted layout fault (`tests/faults/replica_strips_on_m1_bars.patch`: a
+replica unit's source and drain strips dropped onto M1's s1 and x1 bars, which LVS catches). The
+row is replica A's gm at 100 uA into vb through Mb, with both gates on vb and the drains held at
+1.1 V (`benches/core_replica.sp`, extracted, from that run).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Replica gm (mS) | 7.64 | 6.73 | 11.39 | >= 6.0 |
+| Replica gm (mS) | 7.56 | 6.70 | 9.16 | >= 6.0 |
 
-The core measures 25,747 um2 with 1,352 fF of extracted wiring capacitance. In
-`signoff/fillband.toml` the core is simulated extracted (capacitance only), so every figure of
-the results table above that comes from a bench through lna_core is an extracted one.
+The core measures 27,752 um2 (its bounding box, from that run) with 1,322 fF of extracted
+wiring capacitance. Extracted capacitance on the matched block's nets (the same run's
+netlist): g1 70.0 fF in all (37.4 fF to vss, 17.4 fF to s1, 10.6 fF to x1), s1 86.7 fF and x1
+82.5 fF (59.5 fF of it between s1 and x1). The largest coupling from a replica net to g1 is
+0.84 fF, from vbp and from vbm; x1 couples 1.33 and 1.32 fF to sa and sb, and 1.62 fF to each of
+xa and xb.
+
+### Gate and wiring resistance
+
+The sign-off extraction is capacitance only, and the kit's nfet_01v8 model has no gate
+resistance, so `fillband/resistance.py` computes both from the layout script's own sizes and the
+kit's sheet and contact resistances, read from the kit's Magic technology file (poly 48.2
+ohm/sq, a poly contact 152 ohm a cut). A finger fed at both ends through end resistances R_end has
+R_end/2 + R_poly/12, with R_poly the finger's poly (sheet x W/L) and R_end its neck, the bar up
+to the contacts and its share of the bar's contact cuts; a device's fingers are in parallel,
+plus its bars. A strip or strap with current drawn in evenly along its length and taken off at
+one end has R/3, and one taken off at its centre R/12; contacts and vias count by their cuts.
+`python3 -m fillband.resistance` prints the figures.
+
+| Device | M1 | MRA, MRB | M2 | M3 | M4 | MCA, MCB |
+|---|---|---|---|---|---|---|
+| Gate resistance (ohm) | 2.83 | 11.64 | 7.66 | 8.17 | 9.92 | 21.05 |
+
+| Net | g1 | s1 | x1 | sa, sb | xa, xb | d1 | s3 | x2 | d3 | g2, g4 | g3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Wiring resistance (ohm) | 0.40 | 0.71 | 0.79 | 2.83 | 2.92 | 1.34 | 1.41 | 1.41 | 1.68 | 0.12 | 0 |
+
+g3 is drawn on M3's own gate bar, so its wiring is the gate figure. Of M1's 2.83 ohm, the
+distributed poly of 60 fingers of 4 um gives 1.78 ohm, and the necks, bars and contact rows
+the rest; fingers shorter than 4 um were not tried. The `rf_resistance` bench (`fillband/rf_resistance.py`) runs the rf
+bench's calibration, S parameters and noise with each figure as a resistor in series at its
+device's pin of the extracted core; own rows hold its NF, least S21 and S11 to the same limits as
+the main rows. Magic's RC extraction (`parasitics = "rc"`) was read once for this core and is not
+used, since it still writes resistors of 1e7 to 3e8 ohm on vss and the CG gate nets
+(`signoff/pending`, row wiring_resistance).
 
 ## Behavioural model
 
