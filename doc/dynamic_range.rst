@@ -2,7 +2,7 @@ Dynamic range
 =============
 
 The figures below are the Verilog-A model's (``model/fillband_lna.va``), not the transistors'.
-They were made by ``make dynamic-range`` (``fillband/dynamic_range.py``) at commit e43aa82 with uncommitted changes.
+They were made by ``make dynamic-range`` (``fillband/dynamic_range.py``) at commit 09d4e1f.
 At each corner the model bench found the calibrated code with the RTL, simulated the transistors
 at that code (lna_core extracted, the other blocks schematic) and fitted the model to them. The
 fitted model was then swept in ngspice.
@@ -32,29 +32,29 @@ tt
    * - Calibrated code
      - 16
    * - Pole pair 1 (GHz, Q)
-     - 2.993, 1.47
+     - 2.908, 2.06
    * - Pole pair 2 (GHz, Q)
-     - 5.583, 3.06
+     - 5.432, 3.72
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.579
+     - 0.578
    * - Cubic coefficient (1/V^2)
-     - 119.6
+     - 110.2
    * - S21 at 4 GHz, model and transistors (dB)
-     - 14.33, 14.35
+     - 13.55, 13.54
    * - NF, greatest in band, model and transistors (dB)
      - 4.34, 4.33
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -9.53
+     - -9.19
    * - Input noise floor in 1 MHz (dBm)
-     - -109.59
+     - -109.58
    * - 1 dB compression point (dBm)
-     - -19.13
+     - -18.79
    * - IIP3 from the sweep (dBm)
-     - -9.64
+     - -9.29
    * - SFDR in 1 MHz (dB)
-     - 66.63
+     - 66.86
    * - SFDR printed by the model bench (dB)
-     - 66.55
+     - 66.79
 
 ss_hot
 ------
@@ -65,31 +65,31 @@ ss_hot
    * - Figure
      - Value
    * - Calibrated code
-     - 20
+     - 21
    * - Pole pair 1 (GHz, Q)
-     - 3.039, 1.44
+     - 2.883, 1.96
    * - Pole pair 2 (GHz, Q)
-     - 5.418, 3.51
+     - 5.280, 4.07
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.673
+     - 0.661
    * - Cubic coefficient (1/V^2)
-     - 114.5
+     - 99.0
    * - S21 at 4 GHz, model and transistors (dB)
-     - 13.79, 13.81
+     - 13.41, 13.40
    * - NF, greatest in band, model and transistors (dB)
-     - 5.21, 5.19
+     - 5.10, 5.10
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -9.36
+     - -8.76
    * - Input noise floor in 1 MHz (dBm)
-     - -108.48
+     - -108.57
    * - 1 dB compression point (dBm)
-     - -18.94
+     - -18.33
    * - IIP3 from the sweep (dBm)
-     - -9.46
+     - -8.84
    * - SFDR in 1 MHz (dB)
-     - 66.01
+     - 66.48
    * - SFDR printed by the model bench (dB)
-     - 65.93
+     - 66.42
 
 ss_cold
 -------
@@ -100,31 +100,31 @@ ss_cold
    * - Figure
      - Value
    * - Calibrated code
-     - 19
+     - 21
    * - Pole pair 1 (GHz, Q)
-     - 3.001, 1.47
+     - 2.860, 2.03
    * - Pole pair 2 (GHz, Q)
-     - 5.448, 3.46
+     - 5.295, 4.02
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.547
+     - 0.537
    * - Cubic coefficient (1/V^2)
-     - 132.8
+     - 110.6
    * - S21 at 4 GHz, model and transistors (dB)
-     - 14.19, 14.21
+     - 13.82, 13.80
    * - NF, greatest in band, model and transistors (dB)
-     - 4.03, 4.02
+     - 3.94, 3.93
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -10.00
+     - -9.23
    * - Input noise floor in 1 MHz (dBm)
-     - -110.17
+     - -110.27
    * - 1 dB compression point (dBm)
-     - -19.60
+     - -18.81
    * - IIP3 from the sweep (dBm)
-     - -10.12
+     - -9.33
    * - SFDR in 1 MHz (dB)
-     - 66.70
+     - 67.29
    * - SFDR printed by the model bench (dB)
-     - 66.61
+     - 67.22
 
 ff_cold
 -------
@@ -135,31 +135,31 @@ ff_cold
    * - Figure
      - Value
    * - Calibrated code
-     - 4
+     - 9
    * - Pole pair 1 (GHz, Q)
-     - 2.964, 1.57
+     - 2.917, 2.38
    * - Pole pair 2 (GHz, Q)
-     - 5.787, 3.37
+     - 5.610, 4.16
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.484
+     - 0.490
    * - Cubic coefficient (1/V^2)
-     - 169.4
+     - 141.6
    * - S21 at 4 GHz, model and transistors (dB)
-     - 15.04, 15.06
+     - 14.52, 14.52
    * - NF, greatest in band, model and transistors (dB)
-     - 3.42, 3.42
+     - 3.48, 3.48
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -11.06
+     - -10.32
    * - Input noise floor in 1 MHz (dBm)
-     - -110.81
+     - -110.75
    * - 1 dB compression point (dBm)
-     - -20.65
+     - -19.87
    * - IIP3 from the sweep (dBm)
-     - -11.22
+     - -10.45
    * - SFDR in 1 MHz (dB)
-     - 66.39
+     - 66.87
    * - SFDR printed by the model bench (dB)
-     - 66.28
+     - 66.77
 
 The model bench reads its intercept from -33 and -27 dBm per tone, where the cubic already
 compresses the tones a little, so its SFDR lies slightly under the one of the sweep.
