@@ -3,7 +3,7 @@ Crossings
 
 The blocks' shortest benches were run once at the crossings of the specification's ranges that lie
 outside the four corners, by ``make crossings`` (``fillband/crossings.py``) at commit
-fdd328f with uncommitted changes, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).
+09d4e1f, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).
 R_ext is 1% high with slow devices and 1% low with fast ones.
 
 ss_cold_1v9_high
@@ -19,16 +19,19 @@ Slow devices, cold, 1.9 V, resistors and capacitors high.
      - Value
    * - calib
      - fullscale_mv
-     - 1056.9
+     - 981.39
    * - calib
      - code0_mv
-     - -768.83
+     - -747.2
    * - calib
      - code31_mv
-     - 288.02
+     - 234.19
    * - calib
      - trip_offset_mv
-     - 0.26419
+     - 0.50153
+   * - calib
+     - headroom_mv
+     - 83.362
    * - startup
      - iref_ratio
      - 1
@@ -37,37 +40,52 @@ Slow devices, cold, 1.9 V, resistors and capacitors high.
      - 11.348
    * - startup
      - isf_ua
-     - 155.76
+     - 146.98
    * - rf
      - code
-     - 17
+     - 18
    * - rf
      - s21_min_db
-     - 13.781
+     - 13.634
    * - rf
      - ripple_db
-     - 0.71834
+     - 1.3285
    * - rf
      - nf_max_db
-     - 4.0061
+     - 3.964
    * - rf
      - s21_4g_db
-     - 14.172
+     - 13.662
    * - rf
      - k_min
-     - 84.942
+     - 120.72
    * - rf
      - delta_max
-     - 0.90704
+     - 0.67448
    * - rf
      - ring_ratio
-     - 2.3312e-07
+     - 2.3571e-07
    * - rf
      - ring_tail
-     - 1.7069e-11
+     - 1.699e-11
    * - rf
      - sink_ma
-     - 4.7357
+     - 4.6415
+   * - rf
+     - s11_max_db
+     - -8.5936
+   * - rf_resistance
+     - code
+     - 20
+   * - rf_resistance
+     - s21_min_db
+     - 13.518
+   * - rf_resistance
+     - nf_max_db
+     - 4.217
+   * - rf_resistance
+     - s11_max_db
+     - -8.4008
 
 ff_hot_1v7_high
 ---------------
@@ -82,16 +100,19 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors high.
      - Value
    * - calib
      - fullscale_mv
-     - 719.78
+     - 797.47
    * - calib
      - code0_mv
-     - -702.61
+     - -713.97
    * - calib
      - code31_mv
-     - 17.173
+     - 83.496
    * - calib
      - trip_offset_mv
-     - 0.31123
+     - -0.74286
+   * - calib
+     - headroom_mv
+     - 9.4432
    * - startup
      - iref_ratio
      - 0.99998
@@ -100,37 +121,52 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors high.
      - 13.474
    * - startup
      - isf_ua
-     - 133.62
+     - 132.77
    * - rf
      - code
-     - 29
+     - 24
    * - rf
      - s21_min_db
-     - 12.358
+     - 13.165
    * - rf
      - ripple_db
-     - 1.7209
+     - 0.69954
    * - rf
      - nf_max_db
-     - 5.0399
+     - 4.8715
    * - rf
      - s21_4g_db
-     - 13.734
+     - 13.192
    * - rf
      - k_min
-     - 101.58
+     - 146.59
    * - rf
      - delta_max
-     - 0.90807
+     - 0.67564
    * - rf
      - ring_ratio
-     - 2.5e-07
+     - 2.3114e-07
    * - rf
      - ring_tail
-     - 1.8282e-11
+     - 1.8125e-11
    * - rf
      - sink_ma
-     - 4.0335
+     - 4.3856
+   * - rf
+     - s11_max_db
+     - -7.1202
+   * - rf_resistance
+     - code
+     - 28
+   * - rf_resistance
+     - s21_min_db
+     - 12.851
+   * - rf_resistance
+     - nf_max_db
+     - 5.1685
+   * - rf_resistance
+     - s11_max_db
+     - -7.0386
 
 ff_hot_1v7_low
 --------------
@@ -145,16 +181,19 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors low.
      - Value
    * - calib
      - fullscale_mv
-     - 830.72
+     - 971.86
    * - calib
      - code0_mv
-     - -680.63
+     - -692.61
    * - calib
      - code31_mv
-     - 150.09
+     - 279.25
    * - calib
      - trip_offset_mv
-     - -1.4319
+     - -2.0418
+   * - calib
+     - headroom_mv
+     - 60.176
    * - startup
      - iref_ratio
      - 0.99998
@@ -163,37 +202,52 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors low.
      - 18.309
    * - startup
      - isf_ua
-     - 192.08
+     - 190.76
    * - rf
      - code
-     - 17
+     - 15
    * - rf
      - s21_min_db
-     - 13.033
+     - 12.606
    * - rf
      - ripple_db
-     - 1.0353
+     - 0.97291
    * - rf
      - nf_max_db
-     - 4.8683
+     - 4.9296
    * - rf
      - s21_4g_db
-     - 13.894
+     - 12.771
    * - rf
      - k_min
-     - 95.242
+     - 132.76
    * - rf
      - delta_max
-     - 0.89045
+     - 0.66195
    * - rf
      - ring_ratio
-     - 1.4091e-07
+     - 1.7394e-07
    * - rf
      - ring_tail
-     - 1.4023e-11
+     - 1.4402e-11
    * - rf
      - sink_ma
-     - 5.7533
+     - 4.4394
+   * - rf
+     - s11_max_db
+     - -6.0118
+   * - rf_resistance
+     - code
+     - 17
+   * - rf_resistance
+     - s21_min_db
+     - 12.409
+   * - rf_resistance
+     - nf_max_db
+     - 5.2309
+   * - rf_resistance
+     - s11_max_db
+     - -5.9861
 
 ss_cold_1v7_low
 ---------------
@@ -208,16 +262,19 @@ Slow devices, cold, 1.7 V, resistors and capacitors low.
      - Value
    * - calib
      - fullscale_mv
-     - 996
+     - 1031.9
    * - calib
      - code0_mv
-     - -653.59
+     - -651.13
    * - calib
      - code31_mv
-     - 342.4
+     - 380.78
    * - calib
      - trip_offset_mv
-     - -0.026265
+     - -1.7386
+   * - calib
+     - headroom_mv
+     - 83.32
    * - startup
      - iref_ratio
      - 0.99998
@@ -226,34 +283,49 @@ Slow devices, cold, 1.7 V, resistors and capacitors low.
      - 15.07
    * - startup
      - isf_ua
-     - 220.3
+     - 206.99
    * - rf
      - code
-     - 12
+     - 13
    * - rf
      - s21_min_db
-     - 13.609
+     - 13.249
    * - rf
      - ripple_db
-     - 1.0832
+     - 1.0016
    * - rf
      - nf_max_db
-     - 3.9762
+     - 4.0307
    * - rf
      - s21_4g_db
-     - 14.156
+     - 13.252
    * - rf
      - k_min
-     - 78.771
+     - 109.08
    * - rf
      - delta_max
-     - 0.88671
+     - 0.66548
    * - rf
      - ring_ratio
-     - 1.2801e-07
+     - 1.8625e-07
    * - rf
      - ring_tail
-     - 1.2508e-11
+     - 1.429e-11
    * - rf
      - sink_ma
-     - 6.5491
+     - 4.5886
+   * - rf
+     - s11_max_db
+     - -6.9878
+   * - rf_resistance
+     - code
+     - 14
+   * - rf_resistance
+     - s21_min_db
+     - 13.064
+   * - rf_resistance
+     - nf_max_db
+     - 4.3197
+   * - rf_resistance
+     - s11_max_db
+     - -6.9005
