@@ -253,7 +253,7 @@ changed plan for stage 1 and the layout was written down in a few lines (M1 and 
 centre-fed common-centroid block with gate bars at both ends of every finger, wiring resistance
 computed from the layout script, a wider M1 on a lower-Q series resonance or a band-pass input)
 and given with the specification to one more reviewer, who had no part in it and tried to break
-it with concrete cases, worked by hand and with short schematic runs. Its six findings are R8 to
+it with concrete cases, worked by calculation and with short schematic runs. Its six findings are R8 to
 R13. Figures in the last column come from the whole sign-off run of ``signoff/fillband.toml``
 with lna_core extracted (capacitance only) on the commit that added them, unless the entry says
 otherwise; "with resistance" means the ``rf_resistance`` bench, which puts the gate and wiring
@@ -318,7 +318,9 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        current takes the lower; wider cascodes; a low-Vt pfet alone as the pin switch. MPXH 4.5
        um once M1's finger change moved the crossing's code.
      - The calib bench prints the least vds - vdsat over both chop states; own rows
-       sense_headroom (four corners) and sense_headroom_fast_hot.
+       sense_headroom (four corners, at least 60 mV) and sense_headroom_fast_hot (60 mV). With
+       resistors high at that crossing MPA keeps 9 mV (``make crossings``), listed in
+       ``signoff/pending``.
    * - DR29
      - The follower sink's VGS-over-R reference spread from 4.58 to 5.93 mA, so tt carried 0.8 mA
        above the floor, and fell to 4.03 mA at the fast, hot crossing.
@@ -327,8 +329,9 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        rext pin, the pin current is copied into isf, and MV is fed from the pin current so that
        its density follows R_ext. A cap on the copy bounds a shorted pin. The OTA reaches the pin
        through a switch that is open during the calibration, so it does not load the comparator.
-     - Row follower_sink over 8 samples at four corners; own rows power_tt_settled (at most
-       18 mW), sink_loop_margin and sink_short_pin; the crossing in doc/crossings.rst.
+     - Row follower_sink over 8 samples at four corners (4.53 to 4.55 mA, least sample 4.41
+       mA); own rows power_tt_settled (17.89 mW), sink_loop_margin and sink_short_pin; 4.39 mA
+       at the fast, hot crossing with resistors high (doc/crossings.rst).
    * - DR30
      - The input was matched at one frequency: S11 -4.8 dB at every corner.
      - medium

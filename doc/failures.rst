@@ -104,8 +104,9 @@ Follower sink: four references tried for the fast, hot crossing
       through MXR, so the pin current is that VGS over R_ext; MXF copies it into isf, MV is fed
       from the pin current, so its density follows R_ext and not res_high_po, and MXN adds a PTAT
       share of about 5% to the tap. MXC caps the current for a shorted pin. The sink holds 4.53 to
-      4.55 mA over the four corners (rf bench, core extracted); the crossing's figure is in
-      doc/crossings.rst.
+      4.55 mA over the four corners and 4.39 mA at the fast, 85 C, 1.7 V crossing with the
+      resistors high (rf bench, core extracted; ``make crossings``, doc/crossings.rst), and
+      17.89 mW at tt.
 
 The sink reference's OTA moved the comparator's trip
    With the OTA's input pair (hvt pfet 80/2) on the rext pin, the comparator's trip at tt moved
@@ -311,10 +312,16 @@ Wide-metal spacing at the dummies
 Open
 ----
 
-Follower sink at fast, 85 C, 1.7 V with resistors high
-   The sink falls to 3.8 mA there (rf bench at the crossing, schematic), and to 4.03 mA with the
-   core extracted (``make crossings``). The VGS-over-R current, the beta
-   multiplier and a VGS over a larger device all fall to 0.72 to 0.79 of tt at that point, since
-   res_high_po is 14% high and 3% higher again at 85 C, and a bandgap-style current would still
-   fall to about 0.85. Holding 4.3 mA would take about 5.7 mA at tt, over the 20 mW budget. The
-   case is listed in ``signoff/pending`` as ``sink_fast_hot``.
+Sense headroom at fast, 85 C, 1.7 V with resistors high
+   There the calibration ends at code 24, and MPA (MPB in the chopped state) keeps 9 mV of
+   vds - vdsat, against the design's own 50 mV (``make crossings``, calib bench). The same
+   process, temperature and supply with resistors low keep 60 mV, as do the four corners. The
+   sum of the mirror device's and its cascode's margins is set by the mirror device's VSG at its
+   current, about 143 mV there, so moving the cascode bias shares it out but cannot give both 50
+   mV (MPXH 4.5 um already balances ss_hot against the crossing with resistors low). A wider or
+   longer mirror device was not tried. The case is listed in ``signoff/pending`` as
+   ``sense_headroom_fast_hot_high``.
+
+Input match
+   See "Input match detuned by the drawn core" above: S11 is -6.1 to -8.5 dB with the core
+   extracted, listed in ``signoff/pending`` as input_match with its three attempts.

@@ -99,84 +99,68 @@ use.
 ## Results
 
 All figures below come from one whole sign-off run of `signoff/fillband.toml` on the design of
-this commit (`signoff run`, the run that also made the datasheet's figures). lna_core is
-simulated extracted from its layout (capacitance only); the other blocks are simulated from their
-xschem netlists with junction areas and estimated wire loads, so the sign-off tool labels the rows
-"schematic". Coils are lumped with Q = 8 at 4 GHz. S21, ripple, NF, S11, K and |delta| are after
-calibration by the RTL at the code shown. Rows with 8 mismatch samples give the worst sample. The
-model rows are the Verilog-A model fitted at each corner from that corner's transistor runs.
+this commit (`.ci/run` on a clean clone, the run that also made the datasheet's figures). lna_core
+is simulated extracted from its layout (capacitance only); the other blocks are simulated from
+their xschem netlists with junction areas and estimated wire loads, so the sign-off tool labels
+the rows "schematic". The rows "with resistance" come from the `rf_resistance` bench, which adds
+the core's gate and wiring resistance of the layout section below in series at its RF devices.
+Coils are lumped with Q = 8 at 4 GHz. S21, ripple, NF, S11, K and |delta| are after calibration
+by the RTL at the code shown. Rows with 8 mismatch samples give the worst sample. The model rows
+are the Verilog-A model fitted at each corner from that corner's transistor runs.
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Calibrated code (plain, chopped) | rf | 16 (16, 16) | 20 (20, 20) | 19 (19, 19) | 4 (4, 4) | |
-| Code over 8 samples | rf | 14 to 17 | 18 to 23 | 16 to 21 | 4 to 5 | 3 to 28 |
-| S21 in band, least (dB) | rf | 13.94 | 13.16 | 13.75 | 14.93 | >= 10 |
-| Ripple (dB) | rf | 0.44 | 1.02 | 0.76 | 0.30 | <= 2.5 |
-| NF, greatest in band (dB) | rf | 4.33 | 5.19 | 4.02 | 3.42 | <= 5.5 |
-| S11, greatest in band (dB) | rf | -4.81 | -4.93 | -4.92 | -4.90 | <= -10 (stretch) |
-| K, least 0.1 to 20 GHz, 8 samples | rf | 78.5 | 77.8 | 82.2 | 60.3 | > 1 |
-| abs(delta), greatest, 8 samples | rf | 0.901 | 0.914 | 0.909 | 0.886 | < 1 |
-| Ring ratio after a kick, 8 samples | rf | 1.9e-7 | 2.5e-7 | 2.4e-7 | 1.2e-7 | <= 1 |
-| Ring tail, 8 samples | rf | 1.6e-11 | 1.8e-11 | 1.8e-11 | 1.1e-11 | <= 0.01 |
-| S21 at 4 GHz (dB) | rf | 14.35 | 13.81 | 14.21 | 15.06 | >= 10, spread <= 1.5 |
-| S21 at 4 GHz over 8 samples (dB) | rf | 14.01 to 14.62 | 13.70 to 14.33 | 13.97 to 14.57 | 15.07 to 15.67 | |
-| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.18 | 0.20 | 0.18 | 0.22 | <= 0.3 |
-| S21 at 4 GHz, code 16 (dB) | rf | 14.35 | 13.06 | 13.65 | 17.59 | printed |
-| Follower sink (mA) | rf | 5.13 | 4.58 | 4.64 | 5.93 | >= 4.3 |
-| Follower sink, least of 8 samples (mA) | rf | 4.99 | 4.47 | 4.50 | 5.77 | >= 4.3 |
-| IIP3 (dBm) | linearity | -9.53 | -9.55 | -10.00 | -11.06 | >= -12 |
-| Chain gain at 4 GHz (dB) | chain | 14.54 | 13.61 | 13.87 | 15.61 | >= 10 |
-| Power after calibration (mW) | chain | 19.72 | 17.84 | 15.75 | 20.07 | <= 20 at tt |
-| cal_error after calibration | chain | 0 | 0 | 0 | 0 | 0 |
-| cal_error with R_ext open | chain_open | 1 | 1 | 1 | 1 | 1 |
-| Start-up, iref over forced-on | startup | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
-| Phase margin of bias_ref's loop (deg) | bias_loop | 88.0 | 88.3 | 88.5 | 87.6 | >= 45 |
-| Full scale at the comparator (mV) | calib | 1013 | 949 | 964 | 999 | >= 300 |
-| Comparator trip offset (mV) | calib | -0.87 | 0.01 | 0.20 | -0.95 | printed |
-| Model against transistors, S21 at 4 GHz (dB) | model | 0.021 | 0.023 | 0.023 | 0.022 | <= 0.5 |
-| Model's least S21 in band (dB) | model | 13.95 | 13.17 | 13.76 | 14.93 | >= 10 |
-| Model's SFDR in 1 MHz (dB) | model | 66.55 | 65.93 | 66.61 | 66.28 | >= 60 (stretch) |
-| Model's pole pairs (GHz, Q) | model | 2.99, 1.47 and 5.58, 3.06 | 3.04, 1.44 and 5.42, 3.51 | 3.00, 1.47 and 5.45, 3.46 | 2.96, 1.57 and 5.79, 3.37 | |
+TABLE
 
-The calibrated S21 at 4 GHz spreads 1.25 dB over the four corners (1.5 dB allowed), against
-4.53 dB with the code fixed at 16. Over the corners and their 8 mismatch samples together it
-spans 13.70 to 15.67 dB. At fast, 85 C and 1.7 V the full scale is 831 mV (own row
-`cal_fullscale_fast_hot`). The logic's rows give no failure in 270 cases of the self-checking
-testbench and no unknown output after reset. The routed sar_cal has 33.0 ns of setup slack and
-0.21 ns of hold slack over the slow and fast corners with the 5% derate, and no routing or
-antenna violation. Every planted fault (start-up injector, rounding bit of sar_cal, doubled Ls3,
-and the layout fault of `lna_core.toml`) is caught. `doc/datasheet.rst` holds the table of every
-row with its least, typical and greatest figure and its source, and the curves.
+The calibrated S21 at 4 GHz spreads SPREAD dB over the four corners (1.5 dB allowed), against
+MIDSPREAD dB with the code fixed at 16. Over the corners and their 8 mismatch samples together it
+spans ALLSPAN dB. The power at tt, read 2 us after done, is POWER_TT mW, within 0.10% of the
+held-code operating point; at ff_cold it is POWER_FF mW. At fast, 85 C and 1.7 V the full scale
+is FS_FH mV (own row `cal_fullscale_fast_hot`) and gm_sense keeps HR_FH mV of vds - vdsat (own
+row `sense_headroom_fast_hot`). The input match is the one figure that the design misses: S11 is
+S11_RANGE dB over the corners against the own row input_match's -10 dB, and it stays in
+`signoff/pending` with three recorded attempts (`doc/failures.rst`); the stretch rows s11 and s22
+are printed as missed. The logic's rows give no failure in 270 cases of the self-checking
+testbench and no unknown output after reset. The routed sar_cal has FLOW_SETUP ns of setup slack
+and FLOW_HOLD ns of hold slack over the slow and fast corners with the 5% derate, and no routing
+or antenna violation. Every planted fault (start-up injector, rounding bit of sar_cal, doubled
+Ls3, and the layout fault of `lna_core.toml`) is caught. `doc/datasheet.rst` holds the table of
+every row with its least, typical and greatest figure and its source, and the curves.
 `doc/crossings.rst` records the four crossings outside the corners (`make crossings` on this
-design). Every figure of the specification holds there. Two of the project's own margins do not,
-both with fast devices at 85 C and 1.7 V with high resistors: the follower sink gives 4.03 mA
-(own limit 4.3 mA, listed in `signoff/pending`), and the code reaches 29, inside the 3-code margin
-that the own row code_range keeps at the four corners, with both conversions at 29 and S21 at
-least 12.36 dB in the band.
+design), each with the rf_resistance bench too. Every binding figure of the specification holds
+there: S21 at least 12.61 dB in the band (12.41 dB with resistance), NF at most 4.93 dB (5.23 dB
+with resistance), both at fast, 85 C, 1.7 V with resistors low. The follower sink holds at least
+4.39 mA, at fast, 85 C, 1.7 V with resistors high, where the code reaches 24 (28 with
+resistance, at the limit of the 3-code margin that the own row code_range keeps at the four
+corners). One of the project's own margins does not hold there: gm_sense's MPA keeps 9 mV of
+vds - vdsat against 50 mV, listed in `signoff/pending`. S11 at the crossings is -6.0 to -8.6 dB.
 
 No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
 which holds abs(delta) under 1 at 50 MHz where both coupling capacitors are open.
 
-Output noise at 3.9 to 4.1 GHz at tt, code 16, by source: the rf bench's noise deck with
-per-device output (ngspice's integrated noise over 3.9 to 4.1 GHz), run once on the schematic of
-lna_core (`signoff sim signoff/fillband.toml rf --corner tt --schematic`) so that each device
-keeps its name. The extracted core splits M1 and the replicas into units, so its shares were not
-taken.
+Output noise at 3.9 to 4.1 GHz at tt, code 16, by source: the rf bench's noise deck of one
+schematic run of lna_core (`signoff sim signoff/fillband.toml rf --corner tt --schematic`), whose deck was run once more
+in its folder with the analysis changed to ngspice's integrated noise over 3.9 to 4.1 GHz with
+per-device output, so that each device keeps its name. The extracted core splits M1 and the replicas into
+units, so its shares were not taken.
 
 | Source | Share |
 |---|---|
-| 50 ohm source | 48.5% |
-| Lg1 coil loss | 14.9% |
-| M1 | 9.0% |
-| M4 | 6.5% |
-| M4 gate damping resistor | 6.4% |
-| M2 | 2.9% |
-| Follower sink M6 | 1.7% |
-| Follower M5 | 1.7% |
-| Ls1 coil loss | 1.6% |
-| M2 gate damping resistor | 1.6% |
-| the rest | 5.2% |
+| 50 ohm source | 40.3% |
+| Lg1 coil loss | 11.2% |
+| M1 | 9.3% |
+| M4 | 9.2% |
+| M4 gate damping resistor RD4 | 6.6% |
+| Lpad coil loss | 4.2% |
+| M2 | 3.2% |
+| Lser coil loss | 2.5% |
+| Follower M5 | 2.1% |
+| Follower sink M6 | 1.9% |
+| Ls1 coil loss | 1.3% |
+| Lgc2 coil loss | 1.2% |
+| M2 gate damping resistor RD2 | 1.2% |
+| the rest | 5.8% |
 
 `doc/poles.rst` and `doc/poles.png` (made by `make poles`) show pole converging in stage 1 from
 rational fits of its AC response (schematic, tt, code 16, fits of sixth order since the
