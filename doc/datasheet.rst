@@ -133,7 +133,7 @@ done rises on the 47th rising clock edge after the release of rst_n, about 2.35 
 amplifier is biased from the start and carries the RF path during the calibration, but its gain
 is only the calibrated one once done is high. The bias then settles from the last trial codes
 through the gate filters of M1 and M3, and the follower sink moves onto its R_ext reference: the
-gain at 4 GHz holds within 0.1 dB of its settled value from GAIN_HOLD after done, and
+gain at 4 GHz holds within 0.1 dB of its settled value from 0.17 to 0.33 us after done, and
 the power settles within 1% of the held-code operating point by 2 us after done (chain bench,
 core extracted, four corners).
 
@@ -159,7 +159,7 @@ Choosing R_ext
 
 The loop sets the replica's gm so that gm times R_ext equals a ratio of on-chip resistors. R_ext
 therefore sets the gain: a larger R_ext gives a smaller gm and a lower code. The design is
-centred for 1.87 kohm, where the code lands at 4 to 23 over the corners and mismatch samples
+centred for 1.87 kohm, where the code lands at 8 to 24 over the corners and mismatch samples
 against a range of 0 to 31. The sign-off corners take R_ext 1% high at the slow corners and 1%
 low at the fast one. Use a 1% part with a low temperature coefficient (thin film), since
 the gain follows R_ext's drift after the calibration, and so does the follower's sink current
@@ -205,9 +205,9 @@ record over a wider power range is in ``doc/dynamic_range.rst``.
 Gain spread
 -----------
 
-The calibration holds the gain at 4 GHz within SPREAD over the four corners (S21_LOW to S21_HIGH
-dB, limit 1.5 dB). With the code fixed at mid-scale (16) the same corners spread MID_SPREAD dB, from
-MID_LOW dB at ss_hot to MID_HIGH dB at ff_cold, so the calibration removes most of the spread. The
+The calibration holds the gain at 4 GHz within 1.12 dB over the four corners (13.40 to 14.52
+dB, limit 1.5 dB). With the code fixed at mid-scale (16) the same corners spread 3.29 dB, from
+12.54 dB at ss_hot to 15.82 dB at ff_cold, so the calibration removes most of the spread. The
 fast corner stays the highest after calibration, because the fixed share of stage 2's current
 does not follow the code.
 
@@ -217,23 +217,27 @@ amplifier.
 
 .. include:: datasheet_spread.rst
 
-The calibrated code stays within CODE_RANGE over every corner and sample, at least CODE_MARGIN
+The calibrated code stays within 8 to 24 over every corner and sample, at least 7
 codes from either rail (the code picture above).
 
 Open items
 ----------
 
-- S11 is S11_RANGE dB in the band over the four corners (S11_WORST at ff_cold), against the
+- S11 is -8.5 to -6.1 dB in the band over the four corners (-6.07 dB at ff_cold), against the
   specification's stretch goal and the design's own row of -10 dB. The input network is of
   third order (a shunt coil at the pad, a series coil, a MIM at the tap of the gate coil and the
   gate coil) and gives -10.8 to -11.5 dB with lna_core simulated from its schematic; M1's drawn
   capacitance detunes it. On the extracted core, -10 dB at every corner would cost NF of about
   6.3 dB at ss_hot, over the 5.5 dB limit (``doc/failures.rst``).
-- S22 is S22_RANGE dB over the four corners, against a stretch goal of -10 dB.
+- S22 is -6.9 to -5.0 dB over the four corners, against a stretch goal of -10 dB.
 - With resistance: lna_core's gate and wiring resistance, computed from its layout script
   (``fillband/resistance.py``), is simulated only in the ``rf_resistance`` bench, not in the
-  other benches. The extraction is capacitance only. There, NF at ss_hot is RES_NF dB against
+  other benches. The extraction is capacitance only. There, NF at ss_hot is 5.34 dB against
   5.5 dB.
+- With fast devices at 85 C and 1.7 V and resistors high, a crossing outside the four corners
+  (``doc/crossings.rst``), the code reaches 24 and gm_sense's MPA keeps 9 mV of vds - vdsat,
+  against the design's own 50 mV. Every figure of the specification holds at the crossings, and
+  the follower sink holds 4.39 mA there.
 - The model's only nonlinearity is a cubic, so its 1 dB compression point lies 9.6 dB under its
   intercept by construction. The transistors' own compression was not simulated.
 - The coils are lumped models with Q = 8 at 4 GHz and the pads are 150 fF estimates. Only

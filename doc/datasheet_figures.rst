@@ -1,6 +1,6 @@
 .. Made by fillband/datasheet.py.
 
-From the whole sign-off run of signoff/fillband.toml at commit e43aa82, lna_core extracted.
+From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -15,135 +15,135 @@ From the whole sign-off run of signoff/fillband.toml at commit e43aa82, lna_core
      - Source
    * - S21, least over 3.1 to 4.8 GHz, after calibration
      - >= 10
-     - 13.16
-     - 13.94
-     - 14.93
+     - 13.33
+     - 13.54
+     - 14.39
      - dB
      - transistors, core extracted
    * - In-band gain ripple, 3.1 to 4.8 GHz
      - <= 2.5
-     - 0.2965
-     - 0.4412
-     - 1.023
+     - 0.7838
+     - 0.7838
+     - 1.47
      - dB
      - transistors, core extracted
    * - NF, greatest over 3.1 to 4.8 GHz, from .noise with a 50 ohm source
      - <= 5.5
-     - 3.423
-     - 4.333
-     - 5.194
+     - 3.478
+     - 4.327
+     - 5.105
      - dB
      - transistors, core extracted
    * - IIP3, tones at 3.95 and 4.05 GHz
      - >= -12
-     - -11.06
-     - -9.532
-     - -9.532
+     - -10.62
+     - -9.187
+     - -9.031
      - dBm
      - transistors, core extracted
    * - Rollett K, least from 0.1 to 20 GHz, every corner and mismatch sample, 8 samples
      - >= 1
-     - 60.33
-     - 83.06
-     - 97.36
+     - 83.02
+     - 119.1
+     - 133.8
      - 
      - transistors, core extracted
-   * - Rollett |delta|, greatest from 0.1 to 20 GHz, every corner and mismatch sample, 8 samples
+   * - Rollett \|delta\|, greatest from 0.1 to 20 GHz, every corner and mismatch sample, 8 samples
      - <= 1
-     - 0.8791
-     - 0.8987
-     - 0.9142
+     - 0.6544
+     - 0.6678
+     - 0.6791
      - 
      - transistors, core extracted
    * - Ringing after a charge kick at the common-gate sources and the follower gate, later half over earlier half, 8 samples
      - <= 1
-     - 1.11e-07
-     - 1.889e-07
-     - 2.535e-07
+     - 1.547e-07
+     - 2.091e-07
+     - 2.497e-07
      - 
      - transistors, core extracted
    * - S11, greatest over 3.1 to 4.8 GHz
      - <= -10 (stretch)
-     - -4.931
-     - -4.811
-     - -4.811
+     - -8.467
+     - -7.263
+     - -6.072
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz after calibration, tt
      - >= 10
-     - 14.35
-     - 14.35
-     - 14.35
+     - 13.54
+     - 13.54
+     - 13.54
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz after calibration, ss_hot
      - >= 10
-     - 13.81
+     - 13.4
      - 
-     - 13.81
+     - 13.4
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz after calibration, ss_cold
      - >= 10
-     - 14.21
+     - 13.8
      - 
-     - 14.21
+     - 13.8
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz after calibration, ff_cold
      - >= 10
-     - 15.06
+     - 14.52
      - 
-     - 15.06
+     - 14.52
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz, code fixed at mid-scale, tt
      - printed (stretch)
-     - 14.35
-     - 14.35
-     - 14.35
+     - 13.54
+     - 13.54
+     - 13.54
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz, code fixed at mid-scale, ss_hot
      - printed (stretch)
-     - 13.06
+     - 12.54
      - 
-     - 13.06
+     - 12.54
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz, code fixed at mid-scale, ss_cold
      - printed (stretch)
-     - 13.65
+     - 12.95
      - 
-     - 13.65
+     - 12.95
      - dB
      - transistors, core extracted
    * - S21 at 4 GHz, code fixed at mid-scale, ff_cold
      - printed (stretch)
-     - 17.59
+     - 15.82
      - 
-     - 17.59
+     - 15.82
      - dB
      - transistors, core extracted
    * - Gain at 4 GHz in one transient after start-up and calibration, tt
      - >= 10
-     - 14.54
-     - 14.54
-     - 14.54
+     - 13.46
+     - 13.46
+     - 13.46
      - dB
      - transistors, core extracted
    * - Gain at 4 GHz in one transient after start-up and calibration
      - >= 10
-     - 13.61
-     - 14.54
-     - 15.61
+     - 13.34
+     - 13.46
+     - 14.4
      - dB
      - transistors, core extracted
    * - Supply power after calibration, typical, 1.8 V, 27 C
      - <= 20
-     - 19.72
-     - 19.72
-     - 19.72
+     - 17.89
+     - 17.89
+     - 17.89
      - mW
      - transistors, core extracted
    * - Reference current after a supply ramp, over its forced-on value
@@ -155,23 +155,23 @@ From the whole sign-off run of signoff/fillband.toml at commit e43aa82, lna_core
      - transistors
    * - Full-scale difference at the comparator inputs, code 0 to code 31
      - >= 300
-     - 949.4
-     - 1013
-     - 1013
+     - 914
+     - 1016
+     - 1147
      - mV
      - transistors, core extracted
    * - Model against transistors, S21 at 4 GHz
      - <= 0.5
-     - 0.02147
-     - 0.02147
-     - 0.02339
+     - 0.005144
+     - 0.005144
+     - 0.01077
      - dB
      - model, fitted to transistors
    * - Spurious-free dynamic range in 1 MHz, on the model
      - >= 60 (stretch)
-     - 65.93
-     - 66.55
-     - 66.61
+     - 66.42
+     - 66.79
+     - 67.22
      - dB
      - model, fitted to transistors
    * - Self-checking bench failures
@@ -211,44 +211,58 @@ From the whole sign-off run of signoff/fillband.toml at commit e43aa82, lna_core
      - routed layout
    * - Ringing at the end of the ringdown window over its peak just after the kick, 8 samples
      - <= 0.01
-     - 9.982e-12
-     - 1.565e-11
-     - 1.836e-11
+     - 1.203e-11
+     - 1.601e-11
+     - 1.882e-11
      - 
      - transistors, core extracted
-   * - Follower sink current at the calibrated code
+   * - Follower sink current at the calibrated code, 8 samples
      - >= 4.3
+     - 4.521
      - 4.583
-     - 5.132
-     - 5.928
+     - 4.747
      - mA
      - transistors, core extracted
    * - Full-scale difference at the comparator inputs, fast devices at 85 C and 1.7 V
      - >= 300
-     - 830.7
+     - 971.9
      - 
-     - 830.7
+     - 971.9
      - mV
      - transistors, core extracted
    * - Phase margin of bias_ref's regulation loop, opened at MIA's gate
      - >= 45
-     - 87.6
-     - 87.99
-     - 88.46
+     - 87.57
+     - 87.93
+     - 88.38
      - deg
      - transistors
+   * - Phase margin of the sink reference's loop, opened at MXG's gate
+     - >= 45
+     - 56.59
+     - 70.22
+     - 81.92
+     - deg
+     - transistors
+   * - Follower sink current with R_ext shorted, at code 31
+     - <= 9
+     - 5.59
+     - 7.046
+     - 7.724
+     - mA
+     - pin_fault
    * - Calibrated code, at least 3 codes from either rail at every corner and mismatch sample, 8 samples
      - >= 3, <= 28
-     - 4
+     - 8
      - 15.62
-     - 23
+     - 24
      - 
      - transistors, core extracted
    * - Sigma of S21 at 4 GHz after calibration over the mismatch samples, 8 samples
      - <= 0.3
-     - 0.1797
-     - 0.1846
-     - 0.2212
+     - 0.1088
+     - 0.1307
+     - 0.1307
      - dB
      - transistors, core extracted
    * - cal_error at the end of a calibration with R_ext open
@@ -267,22 +281,85 @@ From the whole sign-off run of signoff/fillband.toml at commit e43aa82, lna_core
      - transistors, core extracted
    * - S21 of the fitted model, least over 3.1 to 4.8 GHz
      - >= 10
-     - 13.17
-     - 13.95
-     - 14.93
+     - 13.34
+     - 13.55
+     - 14.44
      - dB
      - model, fitted to transistors
+   * - S11, greatest over 3.1 to 4.8 GHz
+     - <= -10
+     - -8.467
+     - -7.263
+     - -6.072
+     - dB
+     - transistors, core extracted
+   * - S22, greatest over 3.1 to 4.8 GHz
+     - <= -10 (stretch)
+     - -6.862
+     - -6.119
+     - -5.034
+     - dB
+     - transistors, core extracted
+   * - NF, greatest over 3.1 to 4.8 GHz, with the core's wiring and gate resistance
+     - <= 5.5
+     - 3.752
+     - 4.566
+     - 5.339
+     - dB
+     - rf_resistance
+   * - S21, least over 3.1 to 4.8 GHz after calibration, with the core's wiring and gate resistance
+     - >= 10
+     - 13.29
+     - 13.45
+     - 14.26
+     - dB
+     - rf_resistance
+   * - S11, greatest over 3.1 to 4.8 GHz, with the core's wiring and gate resistance
+     - <= -10
+     - -8.25
+     - -7.142
+     - -5.993
+     - dB
+     - rf_resistance
+   * - Chain power 2 us after done against the held-code operating point at the found code
+     - <= 1
+     - 0.02231
+     - 0.1025
+     - 0.261
+     - %
+     - transistors, core extracted
+   * - Supply power at tt, 2 us after done
+     - <= 18
+     - 17.89
+     - 17.89
+     - 17.89
+     - mW
+     - transistors, core extracted
+   * - Least vds - vdsat over the saturated devices of gm_sense, both chop states, at the calibrated code
+     - >= 50
+     - 60.23
+     - 83.03
+     - 120.2
+     - mV
+     - transistors, core extracted
+   * - Least vds - vdsat over the saturated devices of gm_sense, fast devices at 85 C and 1.7 V
+     - >= 50
+     - 60.18
+     - 
+     - 60.18
+     - mV
+     - transistors, core extracted
    * - Spread of S21 at 4 GHz over the corners, after calibration
      - <= 1.5
      - 
      - 
-     - 1.254
+     - 1.116
      - dB
      - transistors, core extracted
    * - Spread of S21 at 4 GHz over the corners, code 16
      - printed
      - 
      - 
-     - 4.534
+     - 3.287
      - dB
      - transistors, core extracted

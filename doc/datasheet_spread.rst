@@ -1,6 +1,6 @@
 .. Made by fillband/datasheet.py.
 
-From the whole sign-off run of signoff/fillband.toml at commit e43aa82, lna_core extracted.
+From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -10,22 +10,22 @@ From the whole sign-off run of signoff/fillband.toml at commit e43aa82, lna_core
      - Samples, least to greatest (dB)
      - Sigma (dB)
    * - tt
-     - 14.35
-     - 14.01 to 14.62
-     - 0.18
+     - 13.54
+     - 13.35 to 13.73
+     - 0.13
    * - ss_hot
-     - 13.81
-     - 13.70 to 14.33
-     - 0.20
+     - 13.40
+     - 13.28 to 13.59
+     - 0.13
    * - ss_cold
-     - 14.21
-     - 13.97 to 14.57
-     - 0.18
+     - 13.80
+     - 13.63 to 13.93
+     - 0.11
    * - ff_cold
-     - 15.06
-     - 15.07 to 15.67
-     - 0.22
+     - 14.52
+     - 14.53 to 14.83
+     - 0.11
    * - all four
-     - 13.81 to 15.06
-     - 13.70 to 15.67
+     - 13.40 to 14.52
+     - 13.28 to 14.83
      - 

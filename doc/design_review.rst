@@ -329,7 +329,7 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        rext pin, the pin current is copied into isf, and MV is fed from the pin current so that
        its density follows R_ext. A cap on the copy bounds a shorted pin. The OTA reaches the pin
        through a switch that is open during the calibration, so it does not load the comparator.
-     - Row follower_sink over 8 samples at four corners (4.53 to 4.55 mA, least sample 4.41
+     - Row follower_sink over 8 samples at four corners (4.53 to 4.55 mA, least sample 4.52
        mA); own rows power_tt_settled (17.89 mW), sink_loop_margin and sink_short_pin; 4.39 mA
        at the fast, hot crossing with resistors high (doc/crossings.rst).
    * - DR30

@@ -316,10 +316,12 @@ Sense headroom at fast, 85 C, 1.7 V with resistors high
    There the calibration ends at code 24, and MPA (MPB in the chopped state) keeps 9 mV of
    vds - vdsat, against the design's own 50 mV (``make crossings``, calib bench). The same
    process, temperature and supply with resistors low keep 60 mV, as do the four corners. The
-   sum of the mirror device's and its cascode's margins is set by the mirror device's VSG at its
-   current, about 143 mV there, so moving the cascode bias shares it out but cannot give both 50
-   mV (MPXH 4.5 um already balances ss_hot against the crossing with resistors low). A wider or
-   longer mirror device was not tried. The case is listed in ``signoff/pending`` as
+   sum of MPA's and MPAC's margins is set by MPA's VSG at its current, 143 mV there, so a low
+   cascode bias about 40 mV lower would give each more than 50 mV. The same bias serves the
+   crossing with resistors low (code 15), where MPAC would then keep about 20 mV: the bias comes
+   from bias_ref's current, not the replica's, so it does not follow the calibrated current. A
+   bias drawn from the replica current was not tried, nor a wider or longer mirror device. The
+   case is listed in ``signoff/pending`` as
    ``sense_headroom_fast_hot_high``.
 
 Input match

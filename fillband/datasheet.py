@@ -131,7 +131,8 @@ def figure_table(spec):
         bench = row["figure"].split(".")[0]
         typical = [value for where, value in runs if where == "tt"] or [value for where, value in runs
                                                                           if re.match(r"tt\b", where)]
-        about = row["about"] + (f", {row['samples']} samples" if "samples" in row else "")
+        # A bar in the text (as in |delta|) would start an rst substitution, so it is escaped.
+        about = row["about"].replace("|", "\\|") + (f", {row['samples']} samples" if "samples" in row else "")
         if runs:
             least, greatest = min(value for _, value in runs), max(value for _, value in runs)
             cells = [number(least), number(np.mean(typical)) if typical else "", number(greatest)]
