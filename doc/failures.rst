@@ -319,9 +319,18 @@ Sense headroom at fast, 85 C, 1.7 V with resistors high
    sum of MPA's and MPAC's margins is set by MPA's VSG at its current, 143 mV there, so a low
    cascode bias about 40 mV lower would give each more than 50 mV. The same bias serves the
    crossing with resistors low (code 15), where MPAC would then keep about 20 mV: the bias comes
-   from bias_ref's current, not the replica's, so it does not follow the calibrated current. A
-   bias drawn from the replica current was not tried, nor a wider or longer mirror device. The
-   case is listed in ``signoff/pending`` as
+   from bias_ref's current, not the replica's, so it does not follow the calibrated current.
+
+   1. MPXH 3.9 to 5.0 um moves only the share between ss_hot and the crossing with resistors low
+      (above: 4.5 um gives 60 mV at both).
+   2. Both cascode-bias sinks (MNXB, MNXBH) fed from vb, the replica's own bias, at 1/0.15 and
+      2/0.15, with a switch on cal_en, so that the biases follow the calibrated current (calib
+      bench at the four corners and at the crossings). At 1/0.15 every corner fell under 0 mV,
+      since MPX's current halved; at 2/0.15 the crossing with resistors high gave 41 mV (MPAC),
+      ff_cold 24 mV (MPA) and slow, cold, 1.9 V did not settle within the bench's 1 mV check. The
+      vb copy overshoots at the one and undershoots at the other, so it was not kept.
+
+   A wider or longer mirror device was not tried. The case is listed in ``signoff/pending`` as
    ``sense_headroom_fast_hot_high``.
 
 Input match
