@@ -253,8 +253,8 @@ changed plan for stage 1 and the layout was written down in a few lines (M1 and 
 centre-fed common-centroid block with gate bars at both ends of every finger, wiring resistance
 computed from the layout script, a wider M1 on a lower-Q series resonance or a band-pass input)
 and given with the specification to one more reviewer, who had no part in it and tried to break
-it with concrete cases, worked by calculation and with short schematic runs. Its six findings are R8 to
-R13. Figures in the last column come from the whole sign-off run of ``signoff/fillband.toml``
+it with concrete cases, worked by calculation and with short schematic runs. Its six findings
+are R8 to R13. Figures in the last column come from the whole sign-off run of ``signoff/fillband.toml``
 with lna_core extracted (capacitance only) on the commit that added them, unless the entry says
 otherwise; "with resistance" means the ``rf_resistance`` bench, which puts the gate and wiring
 resistance of ``fillband/resistance.py`` in series at the extracted core's RF devices.
@@ -277,8 +277,8 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        rows of contacts; M1 and the replicas in 4 um fingers. ``fillband/resistance.py`` computes
        each device's gate resistance from the layout script's sizes and the kit's sheet and
        contact resistances: M1 2.83 ohm, M2 7.66, M3 8.17, M4 9.92, MRA and MRB 11.6 ohm.
-     - Own rows nf_resistance, s21_resistance and input_match_resistance at four corners
-       (bench rf_resistance); tests/test_resistance.py.
+     - Own rows nf_resistance (5.34 dB at ss_hot, limit 5.5), s21_resistance (13.29 dB) and
+       input_match_resistance at four corners (bench rf_resistance); tests/test_resistance.py.
    * - DR25
      - The matched row's g1, s1, x1 and replica tracks, 88 um of narrow metal 2 fed from one end,
        took NF at ss_hot to 7.21 dB and moved the code, since the replica's source track carried
