@@ -153,7 +153,7 @@ foreach state 0 1
     end
   end
   set model = ".msky130_fd_pr__nfet_01v8"
-  foreach device mn1 mn1c mn2 mn2c mn0 mnk mnp mnxb mnxbh mnx
+  foreach device mn1 mn1c mn2 mn2c mn0 mnk mnp mnxb mnxbh mnxv mnxvh mnx
     let margin = @m.xdut.xsense.x$device$model$vds - @m.xdut.xsense.x$device$model$vdsat
     echo "margin of $device $&margin"
     if margin < least

@@ -359,9 +359,9 @@ spiceprefix=X
 C {lab_pin.sym} 2620 1430 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2620 1400 0 1 {name=l47 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4680 1400 0 0 {name=MNXB
-W=8
+W=4
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -982,7 +982,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 8340 800 0 1 {name=l133 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4680 1000 0 0 {name=MPX
-W=2.45
+W=2.2
 L=1
 nf=1
 mult=1
@@ -995,7 +995,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {2.45/1: low cascode bias near 0.4 V} 4725 988 0 0 0.15 0.15 {}
+T {2.2/1: low cascode bias} 4725 988 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4700 970 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 4700 1000 0 1 {name=l135 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4160 1400 0 0 {name=MNX
@@ -1072,7 +1072,7 @@ C {lab_pin.sym} 7260 200 0 0 {name=l150 lab=cascode_a}
 C {lab_pin.sym} 6740 200 0 0 {name=l151 lab=cascode_b}
 C {lab_pin.sym} 7780 200 0 0 {name=l152 lab=cascode_b}
 C {sky130_fd_pr/pfet_01v8.sym} 9600 1000 0 0 {name=MPXH
-W=4.5
+W=4.1
 L=1
 nf=1
 mult=1
@@ -1089,7 +1089,7 @@ C {lab_pin.sym} 9620 970 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 9620 1000 0 1 {name=l154 lab=vdd}
 C {lab_pin.sym} 9620 1030 0 1 {name=l155 lab=cascode_high}
 C {lab_pin.sym} 9580 1000 0 0 {name=l156 lab=cascode_high}
-T {4.5/1: high cascode bias, above the low one; 4.5 shares the margin between MPBC at fast, hot and MPB at ss_hot} 9645 988 0 0 0.15 0.15 {}
+T {4.1/1: high cascode bias, above the low one} 9645 988 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9600 800 0 0 {name=MPXHOFF
 W=0.5
 L=0.15
@@ -1109,9 +1109,9 @@ C {lab_pin.sym} 9620 800 0 1 {name=l158 lab=vdd}
 C {lab_pin.sym} 9620 830 0 1 {name=l159 lab=cascode_high}
 C {lab_pin.sym} 9580 800 0 0 {name=l160 lab=cal_en}
 C {sky130_fd_pr/nfet_01v8.sym} 9600 1400 0 0 {name=MNXBH
-W=8
+W=4
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1482,3 +1482,59 @@ T {REPLICA GATES} 5200 640 0 0 0.4 0.4 {}
 T {REPLICA LOADS, CROSSED OUTPUTS AND CHOP} 6240 -260 0 0 0.4 0.4 {}
 T {Node X joins MP1C and MN2C, node Y joins MP2C and MN1C. With chop low X drives rext and Y is the nfet diode,} 6240 -230 0 0 0.2 0.2 {}
 T {with chop high the two exchange, while the replica gates swap so that the larger current always reaches rext.} 6240 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 2900 0 0 {name=MNXV
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9020 2870 0 1 {name=l_MNXV_d lab=cascode_low}
+C {lab_pin.sym} 8980 2900 0 0 {name=l_MNXV_g lab=vb}
+C {lab_pin.sym} 9020 2930 0 1 {name=l_MNXV_s lab=xb_src}
+C {lab_pin.sym} 9020 2900 0 1 {name=l_MNXV_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9300 2900 0 0 {name=MNXVH
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9320 2870 0 1 {name=l_MNXVH_d lab=cascode_high}
+C {lab_pin.sym} 9280 2900 0 0 {name=l_MNXVH_g lab=vb}
+C {lab_pin.sym} 9320 2930 0 1 {name=l_MNXVH_s lab=xb_src}
+C {lab_pin.sym} 9320 2900 0 1 {name=l_MNXVH_b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 9600 3100 0 0 {name=MNXS
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 9620 3070 0 1 {name=l_MNXS_d lab=xb_src}
+C {lab_pin.sym} 9580 3100 0 0 {name=l_MNXS_g lab=cal_en}
+C {lab_pin.sym} 9620 3130 0 1 {name=l_MNXS_s lab=vss}
+C {lab_pin.sym} 9620 3100 0 1 {name=l_MNXS_b lab=vss}
+T {MNXV and MNXVH add a copy of the replica's bias from vb to MNXB and MNXBH, so the cascode biases} 8900 3180 0 0 0.2 0.2 {}
+T {follow the calibrated current in part; MNXS turns them off with cal_en} 8900 3200 0 0 0.2 0.2 {}
