@@ -234,10 +234,6 @@ Open items
   (``fillband/resistance.py``), is simulated only in the ``rf_resistance`` bench, not in the
   other benches. The extraction is capacitance only. There, NF at ss_hot is 5.34 dB against
   5.5 dB.
-- With fast devices at 85 C and 1.7 V and resistors high, a crossing outside the four corners
-  (``doc/crossings.rst``), the code reaches 24 and gm_sense's MPA keeps 9 mV of vds - vdsat,
-  against the design's own 50 mV. Every figure of the specification holds at the crossings, and
-  the follower sink holds 4.39 mA there.
 - The model's only nonlinearity is a cubic, so its 1 dB compression point lies 9.6 dB under its
   intercept by construction. The transistors' own compression was not simulated.
 - The coils are lumped models with Q = 8 at 4 GHz and the pads are 150 fF estimates. Only

@@ -315,12 +315,12 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        under -30 mV at the fast, 85 C, 1.7 V crossing), and the rext pass gate dropped 180 mV.
      - medium
      - Two cascode biases, low and high, swapped by the chop so that the side with the larger
-       current takes the lower; wider cascodes; a low-Vt pfet alone as the pin switch. MPXH 4.5
-       um once M1's finger change moved the crossing's code.
+       current takes the lower; wider cascodes; a low-Vt pfet alone as the pin switch. Half of
+       each bias's current is a copy of the replica's bias from vb, so the biases follow the
+       calibrated current and hold with resistors high as well as low at the crossing.
      - The calib bench prints the least vds - vdsat over both chop states; own rows
-       sense_headroom (four corners, at least 60 mV) and sense_headroom_fast_hot (60 mV). With
-       resistors high at that crossing MPA keeps 9 mV (``make crossings``), listed in
-       ``signoff/pending``.
+       sense_headroom (four corners) and sense_headroom_fast_hot; ``make crossings`` prints it
+       at each crossing (doc/crossings.rst).
    * - DR29
      - The follower sink's VGS-over-R reference spread from 4.58 to 5.93 mA, so tt carried 0.8 mA
        above the floor, and fell to 4.03 mA at the fast, hot crossing.

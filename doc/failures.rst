@@ -85,8 +85,9 @@ The fast, hot crossing lost sense headroom when M1 went to 4 um fingers
    vds - vdsat, under the own row's 50 mV (calib bench at the crossing, schematic of gm_sense).
    The sum of the cascode's and the mirror device's margins is fixed by the mirror device's VSG,
    so only the bias can share it out. MPXH went from 3.9 to 4.5 um, which raises the high bias:
-   the least margin is then 60 mV at both ss_hot and the crossing (calib bench). 5.0 um gave 60 mV
-   at the crossing but left MPB 55 mV at ss_hot.
+   the least margin was then 60 mV at both ss_hot and the crossing (calib bench). 5.0 um gave 60
+   mV at the crossing but left MPB 55 mV at ss_hot. The crossing with resistors high needed more
+   (see "Sense headroom at fast, 85 C, 1.7 V with resistors high" below).
 
 Follower sink: four references tried for the fast, hot crossing
    The follower sink's reference was a VGS over res_high_po. It gave 4.58 mA at ss_hot and 5.93
@@ -116,6 +117,27 @@ The sink reference's OTA moved the comparator's trip
    the comparator's kickback unequal on its two inputs. MXI (nfet 4/0.15, on after done) now joins
    the OTA to the pin, and MXH holds the OTA's input at the tap during the calibration: -0.81 mV
    at tt and under 2.1 mV at every corner.
+
+Sense headroom at fast, 85 C, 1.7 V with resistors high
+   There the calibration ends at code 24, and with both cascode biases drawn from bias_ref's
+   current MPA (MPB in the chopped state) kept 9 mV of vds - vdsat, against the design's own 50
+   mV (``make crossings``, calib bench), while the same crossing with resistors low kept 60 mV.
+   The sum of MPA's and MPAC's margins is set by MPA's VSG at its current, 143 mV there, so a low
+   cascode bias about 40 mV lower would give each more than 50 mV; but bias_ref's current falls
+   with high resistors while the replica's current rises with the code, so the bias moved the
+   wrong way.
+
+   1. MPXH 3.9 to 5.0 um moves only the share between ss_hot and the crossing with resistors low
+      (4.5 um gave 60 mV at both, and 9 mV with resistors high).
+   2. Both cascode-bias sinks (MNXB, MNXBH) fed from vb, the replica's own bias, at 1/0.15 and
+      2/0.15, with a switch on cal_en (calib bench at the four corners and at the crossings). At
+      1/0.15 every corner fell under 0 mV, since MPX's current halved; at 2/0.15 the crossing with
+      resistors high gave 41 mV (MPAC), ff_cold 24 mV (MPA), and slow, cold, 1.9 V did not settle
+      within the bench's 1 mV check. The vb copy alone overshoots at the one and undershoots at
+      the other.
+   3. Half of each sink from bias_ref (MNXB and MNXBH at 4/2) and half from vb (MNXV and MNXVH at
+      1/0.15, switched by MNXS), with MPX 2.2 um and MPXH 4.1 um: at least 57 mV at every corner
+      and crossing (calib bench; ``make crossings``). Kept.
 
 RF path
 -------
@@ -311,27 +333,6 @@ Wide-metal spacing at the dummies
 
 Open
 ----
-
-Sense headroom at fast, 85 C, 1.7 V with resistors high
-   There the calibration ends at code 24, and MPA (MPB in the chopped state) keeps 9 mV of
-   vds - vdsat, against the design's own 50 mV (``make crossings``, calib bench). The same
-   process, temperature and supply with resistors low keep 60 mV, as do the four corners. The
-   sum of MPA's and MPAC's margins is set by MPA's VSG at its current, 143 mV there, so a low
-   cascode bias about 40 mV lower would give each more than 50 mV. The same bias serves the
-   crossing with resistors low (code 15), where MPAC would then keep about 20 mV: the bias comes
-   from bias_ref's current, not the replica's, so it does not follow the calibrated current.
-
-   1. MPXH 3.9 to 5.0 um moves only the share between ss_hot and the crossing with resistors low
-      (above: 4.5 um gives 60 mV at both).
-   2. Both cascode-bias sinks (MNXB, MNXBH) fed from vb, the replica's own bias, at 1/0.15 and
-      2/0.15, with a switch on cal_en, so that the biases follow the calibrated current (calib
-      bench at the four corners and at the crossings). At 1/0.15 every corner fell under 0 mV,
-      since MPX's current halved; at 2/0.15 the crossing with resistors high gave 41 mV (MPAC),
-      ff_cold 24 mV (MPA) and slow, cold, 1.9 V did not settle within the bench's 1 mV check. The
-      vb copy overshoots at the one and undershoots at the other, so it was not kept.
-
-   A wider or longer mirror device was not tried. The case is listed in ``signoff/pending`` as
-   ``sense_headroom_fast_hot_high``.
 
 Input match
    See "Input match detuned by the drawn core" above: S11 is -6.1 to -8.5 dB with the core

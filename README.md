@@ -171,8 +171,8 @@ there: S21 at least 12.61 dB in the band (12.41 dB with resistance), NF at most 
 with resistance), both at fast, 85 C, 1.7 V with resistors low. The follower sink holds at least
 4.39 mA, at fast, 85 C, 1.7 V with resistors high, where the code reaches 24 (28 with
 resistance, at the limit of the 3-code margin that the own row code_range keeps at the four
-corners). One of the project's own margins does not hold there: gm_sense's MPA keeps 9 mV of
-vds - vdsat against 50 mV, listed in `signoff/pending`. S11 at the crossings is -6.0 to -8.6 dB.
+corners). gm_sense keeps at least 57 mV of vds - vdsat at every crossing. S11 at the crossings is
+-6.0 to -8.6 dB.
 
 No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
