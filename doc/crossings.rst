@@ -3,7 +3,7 @@ Crossings
 
 The blocks' shortest benches were run once at the crossings of the specification's ranges that lie
 outside the four corners, by ``make crossings`` (``fillband/crossings.py``) at commit
-09d4e1f, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).
+c25bd9b, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).
 R_ext is 1% high with slow devices and 1% low with fast ones.
 
 ss_cold_1v9_high
@@ -19,19 +19,19 @@ Slow devices, cold, 1.9 V, resistors and capacitors high.
      - Value
    * - calib
      - fullscale_mv
-     - 981.39
+     - 982.84
    * - calib
      - code0_mv
-     - -747.2
+     - -747.16
    * - calib
      - code31_mv
-     - 234.19
+     - 235.68
    * - calib
      - trip_offset_mv
-     - 0.50153
+     - 0.45749
    * - calib
      - headroom_mv
-     - 83.362
+     - 77.994
    * - startup
      - iref_ratio
      - 1
@@ -67,7 +67,7 @@ Slow devices, cold, 1.9 V, resistors and capacitors high.
      - 2.3571e-07
    * - rf
      - ring_tail
-     - 1.699e-11
+     - 1.7122e-11
    * - rf
      - sink_ma
      - 4.6415
@@ -100,19 +100,19 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors high.
      - Value
    * - calib
      - fullscale_mv
-     - 797.47
+     - 802.07
    * - calib
      - code0_mv
-     - -713.97
+     - -715.93
    * - calib
      - code31_mv
-     - 83.496
+     - 86.147
    * - calib
      - trip_offset_mv
-     - -0.74286
+     - -0.61432
    * - calib
      - headroom_mv
-     - 9.4432
+     - 56.915
    * - startup
      - iref_ratio
      - 0.99998
@@ -148,7 +148,7 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors high.
      - 2.3114e-07
    * - rf
      - ring_tail
-     - 1.8125e-11
+     - 1.8373e-11
    * - rf
      - sink_ma
      - 4.3856
@@ -181,19 +181,19 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors low.
      - Value
    * - calib
      - fullscale_mv
-     - 971.86
+     - 965.21
    * - calib
      - code0_mv
-     - -692.61
+     - -695.94
    * - calib
      - code31_mv
-     - 279.25
+     - 269.27
    * - calib
      - trip_offset_mv
-     - -2.0418
+     - -2.0492
    * - calib
      - headroom_mv
-     - 60.176
+     - 59.226
    * - startup
      - iref_ratio
      - 0.99998
@@ -229,7 +229,7 @@ Fast devices, 85 C, 1.7 V, resistors and capacitors low.
      - 1.7394e-07
    * - rf
      - ring_tail
-     - 1.4402e-11
+     - 1.4567e-11
    * - rf
      - sink_ma
      - 4.4394
@@ -262,19 +262,19 @@ Slow devices, cold, 1.7 V, resistors and capacitors low.
      - Value
    * - calib
      - fullscale_mv
-     - 1031.9
+     - 1033.4
    * - calib
      - code0_mv
      - -651.13
    * - calib
      - code31_mv
-     - 380.78
+     - 382.23
    * - calib
      - trip_offset_mv
-     - -1.7386
+     - -1.6388
    * - calib
      - headroom_mv
-     - 83.32
+     - 89.495
    * - startup
      - iref_ratio
      - 0.99998
@@ -310,7 +310,7 @@ Slow devices, cold, 1.7 V, resistors and capacitors low.
      - 1.8625e-07
    * - rf
      - ring_tail
-     - 1.429e-11
+     - 1.3186e-11
    * - rf
      - sink_ma
      - 4.5886
