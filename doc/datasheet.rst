@@ -159,7 +159,7 @@ Choosing R_ext
 
 The loop sets the replica's gm so that gm times R_ext equals a ratio of on-chip resistors. R_ext
 therefore sets the gain: a larger R_ext gives a smaller gm and a lower code. The design is
-centred for 1.87 kohm, where the code lands at 8 to 24 over the corners and mismatch samples
+centred for 1.87 kohm, where the code lands at 8 to 22 over the corners and mismatch samples
 against a range of 0 to 31. The sign-off corners take R_ext 1% high at the slow corners and 1%
 low at the fast one. Use a 1% part with a low temperature coefficient (thin film), since
 the gain follows R_ext's drift after the calibration, and so does the follower's sink current
@@ -217,7 +217,7 @@ amplifier.
 
 .. include:: datasheet_spread.rst
 
-The calibrated code stays within 8 to 24 over every corner and sample, at least 7
+The calibrated code stays within 8 to 22 over every corner and sample, at least 8
 codes from either rail (the code picture above).
 
 Open items
@@ -232,7 +232,7 @@ Open items
 - S22 is -6.9 to -5.0 dB over the four corners, against a stretch goal of -10 dB.
 - With resistance: lna_core's gate and wiring resistance, computed from its layout script
   (``fillband/resistance.py``), is simulated only in the ``rf_resistance`` bench, not in the
-  other benches. The extraction is capacitance only. There, NF at ss_hot is 5.34 dB against
+  other benches. The extraction is capacitance only. There, NF at ss_hot is 5.40 dB against
   5.5 dB.
 - The model's only nonlinearity is a cubic, so its 1 dB compression point lies 9.6 dB under its
   intercept by construction. The transistors' own compression was not simulated.

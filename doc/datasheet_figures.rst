@@ -1,6 +1,6 @@
 .. Made by fillband/datasheet.py.
 
-From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
+From the whole sign-off run (.ci/run, commit c25bd9b), lna_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -37,29 +37,29 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
    * - IIP3, tones at 3.95 and 4.05 GHz
      - >= -12
      - -10.62
-     - -9.187
-     - -9.031
+     - -9.19
+     - -9.03
      - dBm
      - transistors, core extracted
    * - Rollett K, least from 0.1 to 20 GHz, every corner and mismatch sample, 8 samples
      - >= 1
-     - 83.02
-     - 119.1
-     - 133.8
+     - 81.02
+     - 118
+     - 136.1
      - 
      - transistors, core extracted
    * - Rollett \|delta\|, greatest from 0.1 to 20 GHz, every corner and mismatch sample, 8 samples
      - <= 1
-     - 0.6544
-     - 0.6678
-     - 0.6791
+     - 0.6529
+     - 0.6674
+     - 0.6796
      - 
      - transistors, core extracted
    * - Ringing after a charge kick at the common-gate sources and the follower gate, later half over earlier half, 8 samples
      - <= 1
-     - 1.547e-07
-     - 2.091e-07
-     - 2.497e-07
+     - 1.515e-07
+     - 2.108e-07
+     - 2.54e-07
      - 
      - transistors, core extracted
    * - S11, greatest over 3.1 to 4.8 GHz
@@ -134,7 +134,7 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
      - transistors, core extracted
    * - Gain at 4 GHz in one transient after start-up and calibration
      - >= 10
-     - 13.34
+     - 13.33
      - 13.46
      - 14.4
      - dB
@@ -155,15 +155,15 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
      - transistors
    * - Full-scale difference at the comparator inputs, code 0 to code 31
      - >= 300
-     - 914
-     - 1016
-     - 1147
+     - 914.8
+     - 1020
+     - 1148
      - mV
      - transistors, core extracted
    * - Model against transistors, S21 at 4 GHz
      - <= 0.5
-     - 0.005144
-     - 0.005144
+     - 0.005146
+     - 0.005146
      - 0.01077
      - dB
      - model, fitted to transistors
@@ -211,23 +211,23 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
      - routed layout
    * - Ringing at the end of the ringdown window over its peak just after the kick, 8 samples
      - <= 0.01
-     - 1.203e-11
-     - 1.601e-11
-     - 1.882e-11
+     - 1.194e-11
+     - 1.614e-11
+     - 1.875e-11
      - 
      - transistors, core extracted
    * - Follower sink current at the calibrated code, 8 samples
      - >= 4.3
-     - 4.521
-     - 4.583
-     - 4.747
+     - 4.429
+     - 4.548
+     - 4.718
      - mA
      - transistors, core extracted
    * - Full-scale difference at the comparator inputs, fast devices at 85 C and 1.7 V
      - >= 300
-     - 971.9
+     - 965.2
      - 
-     - 971.9
+     - 965.2
      - mV
      - transistors, core extracted
    * - Phase margin of bias_ref's regulation loop, opened at MIA's gate
@@ -254,15 +254,15 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
    * - Calibrated code, at least 3 codes from either rail at every corner and mismatch sample, 8 samples
      - >= 3, <= 28
      - 8
-     - 15.62
-     - 24
+     - 16.12
+     - 22
      - 
      - transistors, core extracted
    * - Sigma of S21 at 4 GHz after calibration over the mismatch samples, 8 samples
      - <= 0.3
-     - 0.1088
-     - 0.1307
-     - 0.1307
+     - 0.1597
+     - 0.1597
+     - 0.1863
      - dB
      - transistors, core extracted
    * - cal_error at the end of a calibration with R_ext open
@@ -304,12 +304,12 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
      - <= 5.5
      - 3.752
      - 4.566
-     - 5.339
+     - 5.4
      - dB
      - rf_resistance
    * - S21, least over 3.1 to 4.8 GHz after calibration, with the core's wiring and gate resistance
      - >= 10
-     - 13.29
+     - 13.1
      - 13.45
      - 14.26
      - dB
@@ -323,9 +323,9 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
      - rf_resistance
    * - Chain power 2 us after done against the held-code operating point at the found code
      - <= 1
-     - 0.02231
-     - 0.1025
-     - 0.261
+     - 0.02153
+     - 0.09421
+     - 0.2592
      - %
      - transistors, core extracted
    * - Supply power at tt, 2 us after done
@@ -337,16 +337,16 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
      - transistors, core extracted
    * - Least vds - vdsat over the saturated devices of gm_sense, both chop states, at the calibrated code
      - >= 50
-     - 60.23
-     - 83.03
-     - 120.2
+     - 66.61
+     - 90.74
+     - 103
      - mV
      - transistors, core extracted
    * - Least vds - vdsat over the saturated devices of gm_sense, fast devices at 85 C and 1.7 V
      - >= 50
-     - 60.18
+     - 59.23
      - 
-     - 60.18
+     - 59.23
      - mV
      - transistors, core extracted
    * - Spread of S21 at 4 GHz over the corners, after calibration

@@ -1,6 +1,6 @@
 .. Made by fillband/datasheet.py.
 
-From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
+From the whole sign-off run (.ci/run, commit c25bd9b), lna_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -11,21 +11,21 @@ From the whole sign-off run (.ci/run, commit 10d12d8), lna_core extracted.
      - Sigma (dB)
    * - tt
      - 13.54
-     - 13.35 to 13.73
-     - 0.13
+     - 13.33 to 13.84
+     - 0.16
    * - ss_hot
      - 13.40
-     - 13.28 to 13.59
-     - 0.13
+     - 13.05 to 13.62
+     - 0.19
    * - ss_cold
      - 13.80
-     - 13.63 to 13.93
-     - 0.11
+     - 13.58 to 14.06
+     - 0.16
    * - ff_cold
      - 14.52
-     - 14.53 to 14.83
-     - 0.11
+     - 14.30 to 14.82
+     - 0.18
    * - all four
      - 13.40 to 14.52
-     - 13.28 to 14.83
+     - 13.05 to 14.82
      - 

@@ -277,7 +277,7 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        rows of contacts; M1 and the replicas in 4 um fingers. ``fillband/resistance.py`` computes
        each device's gate resistance from the layout script's sizes and the kit's sheet and
        contact resistances: M1 2.83 ohm, M2 7.66, M3 8.17, M4 9.92, MRA and MRB 11.6 ohm.
-     - Own rows nf_resistance (5.34 dB at ss_hot, limit 5.5), s21_resistance (13.29 dB) and
+     - Own rows nf_resistance (5.40 dB at ss_hot, limit 5.5), s21_resistance (13.10 dB) and
        input_match_resistance at four corners (bench rf_resistance); tests/test_resistance.py.
    * - DR25
      - The matched row's g1, s1, x1 and replica tracks, 88 um of narrow metal 2 fed from one end,
@@ -329,7 +329,7 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        rext pin, the pin current is copied into isf, and MV is fed from the pin current so that
        its density follows R_ext. A cap on the copy bounds a shorted pin. The OTA reaches the pin
        through a switch that is open during the calibration, so it does not load the comparator.
-     - Row follower_sink over 8 samples at four corners (4.53 to 4.55 mA, least sample 4.52
+     - Row follower_sink over 8 samples at four corners (4.53 to 4.55 mA, least sample 4.43
        mA); own rows power_tt_settled (17.89 mW), sink_loop_margin and sink_short_pin; 4.39 mA
        at the fast, hot crossing with resistors high (doc/crossings.rst).
    * - DR30

@@ -99,7 +99,7 @@ use.
 ## Results
 
 All figures below come from one whole sign-off run of `signoff/fillband.toml` on the design of
-this commit (`.ci/run` on a clean clone at commit 10d12d8, after which only records changed; the
+this commit (`.ci/run` on a clean clone at commit c25bd9b, after which only records changed; the
 run that also made the datasheet's figures). lna_core
 is simulated extracted from its layout (capacitance only); the other blocks are simulated from
 their xschem netlists with junction areas and estimated wire loads, so the sign-off tool labels
@@ -112,40 +112,40 @@ are the Verilog-A model fitted at each corner from that corner's transistor runs
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | Calibrated code (plain, chopped) | rf | 16 (16, 16) | 21 (21, 21) | 21 (21, 20) | 9 (9, 9) |  |
-| Code over 8 samples | rf | 13 to 19 | 18 to 24 | 17 to 24 | 8 to 12 | 3 to 28 |
+| Code over 8 samples | rf | 14 to 17 | 19 to 22 | 18 to 22 | 8 to 10 | 3 to 28 |
 | S21 in band, least (dB) | rf | 13.54 | 13.33 | 13.77 | 14.39 | >= 10 |
 | Ripple (dB) | rf | 0.78 | 1.37 | 1.30 | 1.47 | <= 2.5 |
 | NF, greatest in band (dB) | rf | 4.33 | 5.10 | 3.93 | 3.48 | <= 5.5 |
 | S11, greatest in band (dB) | rf | -7.26 | -8.44 | -8.47 | -6.07 | <= -10 (own row and stretch) |
 | S22, greatest in band (dB) | rf | -6.12 | -6.86 | -5.93 | -5.03 | <= -10 (stretch) |
-| K, least 0.1 to 20 GHz, 8 samples | rf | 112.9 | 114.8 | 117.3 | 83.0 | > 1 |
-| abs(delta), greatest, 8 samples | rf | 0.669 | 0.679 | 0.675 | 0.658 | < 1 |
-| Ring ratio after a kick, 8 samples | rf | 2.1e-07 | 2.5e-07 | 2.4e-07 | 1.6e-07 | <= 1 |
-| Ring tail, 8 samples | rf | 1.7e-11 | 1.9e-11 | 1.8e-11 | 1.4e-11 | <= 0.01 |
+| K, least 0.1 to 20 GHz, 8 samples | rf | 109.6 | 110.9 | 111.8 | 81.0 | > 1 |
+| abs(delta), greatest, 8 samples | rf | 0.670 | 0.680 | 0.676 | 0.658 | < 1 |
+| Ring ratio after a kick, 8 samples | rf | 2.2e-07 | 2.5e-07 | 2.5e-07 | 1.7e-07 | <= 1 |
+| Ring tail, 8 samples | rf | 1.7e-11 | 1.9e-11 | 1.9e-11 | 1.4e-11 | <= 0.01 |
 | S21 at 4 GHz (dB) | rf | 13.54 | 13.40 | 13.80 | 14.52 | >= 10, spread <= 1.5 |
-| S21 at 4 GHz over 8 samples (dB) | rf | 13.35 to 13.73 | 13.28 to 13.59 | 13.63 to 13.93 | 14.53 to 14.83 |  |
-| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.13 | 0.13 | 0.11 | 0.11 | <= 0.3 |
+| S21 at 4 GHz over 8 samples (dB) | rf | 13.33 to 13.84 | 13.05 to 13.62 | 13.58 to 14.06 | 14.30 to 14.82 |  |
+| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.16 | 0.19 | 0.16 | 0.18 | <= 0.3 |
 | S21 at 4 GHz, code 16 (dB) | rf | 13.54 | 12.54 | 12.95 | 15.82 | printed |
 | Follower sink (mA) | rf | 4.53 | 4.55 | 4.55 | 4.55 | >= 4.3 |
-| Follower sink, least of 8 samples (mA) | rf | 4.52 | 4.53 | 4.54 | 4.54 | >= 4.3 |
-| Code with resistance | rf_resistance | 18 | 24 | 24 | 10 |  |
-| S21 in band, least, with resistance (dB) | rf_resistance | 13.45 | 13.29 | 13.75 | 14.26 | >= 10 |
-| NF, greatest in band, with resistance (dB) | rf_resistance | 4.57 | 5.34 | 4.15 | 3.75 | <= 5.5 |
-| S11, greatest in band, with resistance (dB) | rf_resistance | -7.14 | -8.18 | -8.25 | -5.99 | <= -10 (own row) |
+| Follower sink, least of 8 samples (mA) | rf | 4.43 | 4.46 | 4.44 | 4.44 | >= 4.3 |
+| Code with resistance | rf_resistance | 18 | 23 | 24 | 10 |  |
+| S21 in band, least, with resistance (dB) | rf_resistance | 13.45 | 13.10 | 13.75 | 14.26 | >= 10 |
+| NF, greatest in band, with resistance (dB) | rf_resistance | 4.57 | 5.40 | 4.15 | 3.75 | <= 5.5 |
+| S11, greatest in band, with resistance (dB) | rf_resistance | -7.14 | -8.22 | -8.25 | -5.99 | <= -10 (own row) |
 | IIP3 (dBm) | linearity | -9.19 | -9.03 | -9.42 | -10.62 | >= -12 |
-| Chain gain at 4 GHz, 2 us after done (dB) | chain | 13.46 | 13.34 | 13.75 | 14.40 | >= 10 |
+| Chain gain at 4 GHz, 2 us after done (dB) | chain | 13.46 | 13.33 | 13.75 | 14.40 | >= 10 |
 | Gain holds within 0.1 dB after done (us) | chain | 0.33 | 0.27 | 0.17 | 0.26 | printed |
-| Power, 2 us after done (mW) | chain | 17.89 | 18.15 | 16.21 | 17.57 | <= 20 at tt (own row <= 18) |
-| Power against the held-code operating point (%) | chain | 0.10 | 0.26 | 0.09 | 0.02 | <= 1 |
+| Power, 2 us after done (mW) | chain | 17.89 | 18.16 | 16.21 | 17.57 | <= 20 at tt (own row <= 18) |
+| Power against the held-code operating point (%) | chain | 0.09 | 0.26 | 0.09 | 0.02 | <= 1 |
 | cal_error after calibration | chain | 0 | 0 | 0 | 0 | 0 |
 | cal_error with R_ext open | chain_open | 1 | 1 | 1 | 1 | 1 |
 | Start-up, iref over forced-on | startup | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
 | Phase margin of bias_ref's loop (deg) | bias_loop | 87.9 | 88.2 | 88.4 | 87.6 | >= 45 |
 | Phase margin of the sink reference's loop (deg) | bias_loop | 70.2 | 78.2 | 81.9 | 56.6 | >= 45 |
 | Follower sink with R_ext shorted, code 31 (mA) | pin_fault | 7.05 | 6.76 | 5.59 | 7.72 | <= 9 |
-| Full scale at the comparator (mV) | calib | 1016 | 935 | 914 | 1147 | >= 300 |
-| Comparator trip offset (mV) | calib | -0.81 | -0.26 | 0.37 | -2.09 | printed |
-| Least vds - vdsat in gm_sense (mV) | calib | 83 | 60 | 79 | 120 | >= 50 |
+| Full scale at the comparator (mV) | calib | 1020 | 938 | 915 | 1148 | >= 300 |
+| Comparator trip offset (mV) | calib | -0.81 | -0.15 | 0.25 | -1.75 | printed |
+| Least vds - vdsat in gm_sense (mV) | calib | 91 | 103 | 67 | 78 | >= 50 |
 | Model against transistors, S21 at 4 GHz (dB) | model | 0.005 | 0.007 | 0.011 | 0.007 | <= 0.5 |
 | Model's least S21 in band (dB) | model | 13.55 | 13.34 | 13.77 | 14.44 | >= 10 |
 | Model's SFDR in 1 MHz (dB) | model | 66.79 | 66.42 | 67.22 | 66.77 | >= 60 (stretch) |
@@ -153,9 +153,9 @@ are the Verilog-A model fitted at each corner from that corner's transistor runs
 
 The calibrated S21 at 4 GHz spreads 1.12 dB over the four corners (1.5 dB allowed), against
 3.29 dB with the code fixed at 16. Over the corners and their 8 mismatch samples together it
-spans 13.28 to 14.83 dB. The power at tt, read 2 us after done, is 17.89 mW, within 0.10% of the
+spans 13.05 to 14.82 dB. The power at tt, read 2 us after done, is 17.89 mW, within 0.09% of the
 held-code operating point; at ff_cold it is 17.57 mW. At fast, 85 C and 1.7 V the full scale
-is 972 mV (own row `cal_fullscale_fast_hot`) and gm_sense keeps 60 mV of vds - vdsat (own
+is 965 mV (own row `cal_fullscale_fast_hot`) and gm_sense keeps 59 mV of vds - vdsat (own
 row `sense_headroom_fast_hot`). The input match is the one row that the design misses at the four corners: S11 is
 -8.5 to -6.1 dB over the corners against the own row input_match's -10 dB, and it stays in
 `signoff/pending` with three recorded attempts (`doc/failures.rst`); the stretch rows s11 and s22
@@ -330,9 +330,9 @@ metrics.
 
 CPU time of each bench in the whole sign-off run of the results table (`python3 -m
 fillband.bench_times`, each run's wall time summed, which stands for CPU time because every
-ngspice run is single-threaded): chain 70.6 min (4 runs, each 2 us past done and a held-code
-operating point), rf 38.7 min (36 runs), linearity 8.4 min, calib 7.3 min, model 5.0 min,
-rf_resistance 2.4 min, chain_open 2.1 min, flow 2.0 min of wall time on two threads, startup 1.5
+ngspice run is single-threaded): chain 56.0 min (4 runs, each 2 us past done and a held-code
+operating point), rf 53.3 min (36 runs), linearity 13.4 min, calib 6.1 min, model 4.4 min,
+rf_resistance 1.8 min, chain_open 1.8 min, flow 1.7 min of wall time on two threads, startup 1.2
 min, bias_loop and pin_fault 0.2 min each, and logic under a second. On 8 cores the sign-off of
-`fillband.toml` took 1,561 s (the rows 1,411 s and the three planted faults 149 s), and the
-sign-off of `lna_core.toml` 17 s.
+`fillband.toml` took 1,476 s (the rows 1,349 s and the three planted faults 127 s), and the
+sign-off of `lna_core.toml` 15 s.
