@@ -3,7 +3,7 @@
 * with calibration enabled, as during the search.
 vsupply vdd 0 {vdd}
 vss vss 0 0
-xref idac isf isense ib3 rext cal_en vdd vss d d_open bias_ref_open
+xref idac isf isense ib3 vref rext cal_en vdd vss d d_open bias_ref_open
 vidac idac iin 0
 xdac iin code4 code3 code2 code1 code0 vb ib3 vdd vss bias_dac
 xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense

@@ -4,7 +4,7 @@
 .param cgate=1e-18
 vsupply vdd 0 {vdd}
 vss vss 0 0
-xref idac isf isense ib3 rext cal_en vdd vss ota_out ota_out_open bias_ref_sink_open
+xref idac isf isense ib3 vref rext cal_en vdd vss ota_out ota_out_open bias_ref_sink_open
 vidac idac iin 0
 xdac iin code4 code3 code2 code1 code0 vb ib3 vdd vss bias_dac
 xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense

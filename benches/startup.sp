@@ -10,7 +10,7 @@ vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vss vss 0 0
 
 * REFERENCE AND ITS LOADS
-xref idac isf isense ib3 rext cal_en vdd vss bias_ref
+xref idac isf isense ib3 vref rext cal_en vdd vss bias_ref
 vidac idac iin 0
 xdac iin code4 code3 code2 code1 code0 vb ib3 vdd vss bias_dac
 xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense

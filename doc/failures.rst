@@ -251,6 +251,39 @@ S21 spread with a floor and finger change in stage 2
    current (MPF3 11 um, MP3 45 um) gave 1.835 dB and M3 and MB3 in 4 um fingers 1.90 dB (rf
    bench at the four corners, schematic), so neither was kept.
 
+Gain at 4 GHz fell with temperature at the fast corner
+   The calibrated S21 at 4 GHz spread 1.89 dB over the crossings of 1.7 and 1.9 V with -20 and
+   85 C for each process, against 1.12 dB over the four corners: 14.66 dB with fast devices at
+   -20 C and 1.7 V (code 12) and 12.77 dB at 85 C and 1.7 V (code 15). From cold to hot at 1.7 V
+   the fast process lost 1.89 dB, typical 0.73 dB and slow 0.40 dB. The node ratios at 4 GHz put
+   0.83 dB of the fast process's loss in stage 2 and 0.85 dB in the follower, while the
+   calibrated stage 1 held within 0.5 dB. At fast and cold every fixed-current device sits near
+   threshold, where gm/Id is highest and falls fastest with temperature: the follower's gm fell
+   from 58.9 to 43.0 mS at the same 4.45 mA. In stage 2 only about 0.25 dB of the loss followed
+   M3's and M4's gm; with their gm restored by extra current at 85 C it still lost 0.66 dB,
+   at the split of M3's current between MX2 and M4's source. Runs: the code found by operating
+   points at each trial code in both chop states, then an AC run at 4 GHz, core extracted, which
+   gave the rf bench's code and S21 at 4 GHz at the corners where both ran.
+
+   1. Stage 2 from the code alone (bias_ref's floor removed, MP3 64 um): 1.78 dB, and IIP3 at
+      ff_cold fell from -10.62 to -11.24 dBm (linearity bench). Not kept.
+   2. The follower sink as the larger of its R_ext reference and a copy of the calibrated
+      current (a current-mode rectifier in sf_buffer feeding a second sink device): with the
+      knee at 0.9 of tt's current tt drew 0.27 mA more, over the power row, and with the knee at
+      1.12 of tt the spread was 1.80 dB, since the fast, hot corner at 1.9 V calibrates to a low
+      code and got little of the boost, and the second device loaded the output. A follower of
+      150 or 250 um in place of 200 um lost 0.89 and 0.83 dB from cold to hot against 0.85 dB.
+      Not kept.
+   3. A temperature tilt in the calibration target, kept. During calibration MPV in bias_ref
+      sources 0.6 of V_ref's current from the beta multiplier's vp, so n rises with vp's current
+      against isense's, by about 16% from 27 to 85 C and falls 11% at -20 C, with little process
+      or resistor corner in that ratio. The calibrated gm, and with it stage 1's gain, then rises
+      with temperature and makes up what stage 2 and the follower lose. The codes move by up to
+      five at the hot, fast crossing with resistors high, which railed the rf_resistance bench
+      there, so the DAC's outputs into vb and ib3 are 1.25 times larger (MPB 80 um, MP3 46 um),
+      and MNX is 1.5 um long, which gave MN1 and MN2 back their 50 mV of headroom at that
+      crossing. The spread over every crossing and tt fell to 1.20 dB.
+
 Benches
 -------
 

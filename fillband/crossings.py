@@ -15,12 +15,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/crossings"
 BENCHES = ("calib", "startup", "rf", "rf_resistance")
-CROSSINGS = (
-    ("ss_cold_1v9_high", "ss", 1.9, -20, "high", 1.01, "slow devices, cold, 1.9 V, resistors and capacitors high"),
-    ("ff_hot_1v7_high", "ff", 1.7, 85, "high", 0.99, "fast devices, 85 C, 1.7 V, resistors and capacitors high"),
-    ("ff_hot_1v7_low", "ff", 1.7, 85, "low", 0.99, "fast devices, 85 C, 1.7 V, resistors and capacitors low"),
-    ("ss_cold_1v7_low", "ss", 1.7, -20, "low", 1.01, "slow devices, cold, 1.7 V, resistors and capacitors low"),
-)
+PAIRED = {"tt": (None, 1.0), "ss": ("high", 1.01), "ff": ("low", 0.99)}
+PROCESS = {"tt": "typical", "ss": "slow", "ff": "fast"}
+CORNERS = {("ss", 1.7, 85), ("ss", 1.7, -20), ("ff", 1.9, -20)}
+
+
+def crossings():
+    """Every crossing of the supply and temperature ends for each process, with the passives and R_ext paired
+    with the process as at the corners, less the corners themselves; then the passives crossed against the
+    transistors at the two crossings that stress them most."""
+    found = []
+    for process in ("tt", "ss", "ff"):
+        passives, rext_scale = PAIRED[process]
+        for temp in (-20, 85):
+            for vdd in (1.7, 1.9):
+                if (process, vdd, temp) in CORNERS:
+                    continue
+                name = f"{process}_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}"
+                about = f"{PROCESS[process]} devices, {temp} C, {vdd} V"
+                if passives:
+                    name += f"_{passives}"
+                    about += f", resistors and capacitors {passives}"
+                found.append((name, process, vdd, temp, passives, rext_scale, about))
+    found.append(("ff_hot_1v7_high", "ff", 1.7, 85, "high", 0.99, "fast devices, 85 C, 1.7 V, resistors and capacitors high"))
+    found.append(("ss_cold_1v7_low", "ss", 1.7, -20, "low", 1.01, "slow devices, -20 C, 1.7 V, resistors and capacitors low"))
+    return tuple(found)
+
+
+CROSSINGS = crossings()
 FIGURE = re.compile(r"^(\w+) (\w+): (.*)$", re.M)
 
 
@@ -41,8 +63,10 @@ def configuration():
             lines += ["", "[[bench]]"] + [f"{key} = {quoted(value) if isinstance(value, (str, list)) else value}"
                                         for key, value in bench.items()]
     for name, process, vdd, temp, passives, rext_scale, _ in CROSSINGS:
-        lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}",
-                  f'res = "{passives}"', f'cap = "{passives}"', f"params = {{rext_scale = {rext_scale}}}"]
+        lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        if passives:
+            lines += [f'res = "{passives}"', f'cap = "{passives}"']
+        lines += [f"params = {{rext_scale = {rext_scale}}}"]
     return "\n".join(lines) + "\n"
 
 
@@ -62,7 +86,7 @@ def main():
     RUN.mkdir(parents=True, exist_ok=True)
     (RUN / "crossings.toml").write_text(configuration())
     jobs = [(bench, corner[0]) for corner in CROSSINGS for bench in BENCHES]
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=6) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
     for (bench, corner), figures in results.items():
         print(f"{bench} {corner}: {figures}")
@@ -84,7 +108,13 @@ def write_record(results, commit):
             "The blocks' shortest benches were run once at the crossings of the specification's ranges that lie",
             "outside the four corners, by ``make crossings`` (``fillband/crossings.py``) at commit",
             f"{commit}, with the cells as in ``signoff/fillband.toml`` (lna_core extracted, the rest schematic).",
-            "R_ext is 1% high with slow devices and 1% low with fast ones.", ""]
+            "R_ext is 1% high with slow devices and 1% low with fast ones.", "",
+            "S21 at 4 GHz after calibration (rf bench) at each crossing:", "",
+            ".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Code", "     - S21 at 4 GHz (dB)"]
+    for name, *_ in CROSSINGS:
+        figures = results["rf", name]
+        text += [f"   * - {name}", f"     - {figures.get('code', 'failed')}", f"     - {figures.get('s21_4g_db', 'failed')}"]
+    text.append("")
     for name, process, vdd, temp, passives, rext_scale, about in CROSSINGS:
         text += [name, "-" * len(name), "", about[0].upper() + about[1:] + ".", "",
                  ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Figure", "     - Value"]

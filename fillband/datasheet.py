@@ -91,8 +91,11 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed layout",
 }
-GOALS = (("s21_4g_spread_db", "Spread of S21 at 4 GHz over the corners, after calibration", "s21_4g_", 1.5),
-         ("s21_4g_mid_spread_db", "Spread of S21 at 4 GHz over the corners, code 16", "s21_4g_mid_", None))
+GOAL_ABOUT = {
+    "s21_4g_spread_db": "Spread of S21 at 4 GHz over the corners, after calibration",
+    "s21_4g_mid_spread_db": "Spread of S21 at 4 GHz over the corners, code 16",
+    "s21_4g_spread_ranges_db": "Spread of S21 at 4 GHz over the supply and temperature ranges, after calibration",
+}
 
 
 def rows():
@@ -100,6 +103,18 @@ def rows():
     found = []
     for name in ("signoff/fillband.limits.toml", "signoff/fillband.toml"):
         found += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return found
+
+
+def goals():
+    """Every goal of the specification and the project's own, with the rows that its value takes the spread of."""
+    found = []
+    for name in ("signoff/fillband.limits.toml", "signoff/fillband.toml"):
+        for goal in tomllib.loads((ROOT / name).read_text()).get("goal", []):
+            names = re.findall(r"spec\.(\w+)", goal["value"])
+            if not goal["value"].startswith("max(") or not names:
+                raise RunError(f"goal {goal['figure']} is not a spread of rows: {goal['value']}")
+            found.append((goal["figure"], GOAL_ABOUT.get(goal["figure"], goal["figure"]), names, goal.get("max")))
     return found
 
 
@@ -140,11 +155,11 @@ def figure_table(spec):
             cells = ["no figure"] * 3
         lines += [f"   * - {about}", f"     - {limit(row)}", *[f"     - {cell}" for cell in cells],
                   f"     - {row.get('unit', '')}", f"     - {SOURCES.get(bench, bench)}"]
-    for name, about, prefix, bound in GOALS:
-        corners = [values.get(prefix + corner, []) for corner in CORNERS]
-        if all(corners):
-            at_corner = [value for (_, value), *_ in corners]
-            spread = number(max(at_corner) - min(at_corner))
+    for name, about, names, bound in goals():
+        found = [values.get(row, []) for row in names]
+        if all(found):
+            at_row = [value for (_, value), *_ in found]
+            spread = number(max(at_row) - min(at_row))
         else:
             spread = "no figure"
         lines += [f"   * - {about}", f"     - {'<= ' + number(bound) if bound else 'printed'}", "     - ", "     - ",
@@ -185,6 +200,28 @@ def spread_table(spec):
     every = np.concatenate([np.array(gains[corner]) for corner in CORNERS] + [np.array(list(nominal.values()))])
     lines += ["   * - all four", f"     - {min(nominal.values()):.2f} to {max(nominal.values()):.2f}",
               f"     - {every.min():.2f} to {every.max():.2f}", "     - "]
+    return "\n".join(lines) + "\n"
+
+
+def ranges_table(spec):
+    """S21 at 4 GHz at each row of the spread over the supply and temperature ranges, and the spread."""
+    names = next((names for figure, _, names, _ in goals() if figure == "s21_4g_spread_ranges_db"), None)
+    if not names:
+        raise RunError("no goal s21_4g_spread_ranges_db in the configuration")
+    found = {}
+    with open(spec / "values.csv", newline="") as table:
+        for entry in csv.DictReader(table):
+            if entry["row"] in names:
+                found[entry["row"]] = (entry["where"], float(entry["value"]))
+    if missing := [name for name in names if name not in found]:
+        raise RunError(f"values.csv has no value of {', '.join(missing)}")
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Corner and conditions",
+             "     - S21 at 4 GHz (dB)"]
+    for name in sorted(names, key=lambda row: found[row][1]):
+        where, value = found[name]
+        lines += [f"   * - {name}", f"     - {where}", f"     - {value:.2f}"]
+    spread = [value for _, value in found.values()]
+    lines += ["   * - spread", "     - ", f"     - {max(spread) - min(spread):.2f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -285,13 +322,13 @@ def main():
             "datasheet_two_tone.png": two_tone(spec, run_name),
             "datasheet_code.png": code_spread(spec, run_name),
         }
+        tables = {"datasheet_figures.rst": figure_table(spec), "datasheet_spread.rst": spread_table(spec),
+                  "datasheet_ranges.rst": ranges_table(spec)}
     except (RunError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    (DOC / "datasheet_figures.rst").write_text(
-        f".. Made by fillband/datasheet.py.\n\nFrom the {run_name}.\n\n" + figure_table(spec))
-    (DOC / "datasheet_spread.rst").write_text(
-        f".. Made by fillband/datasheet.py.\n\nFrom the {run_name}.\n\n" + spread_table(spec))
+    for name, table in tables.items():
+        (DOC / name).write_text(f".. Made by fillband/datasheet.py.\n\nFrom the {run_name}.\n\n" + table)
     for name, figure in figures.items():
         figure.tight_layout(rect=(0, 0.04, 1, 1))
         figure.savefig(DOC / name, dpi=90)

@@ -11,7 +11,7 @@ xio cmp_clk_l chop_l cal_en_l code4_l code3_l code2_l code1_l code0_l q_l
 + cmp_clk chop cal_en code4 code3 code2 code1 code0 q vdd vss logic_io
 
 * BIAS AND CALIBRATION
-xref idac isf isense ib3 rext cal_en vdd vss bias_ref
+xref idac isf isense ib3 vref rext cal_en vdd vss bias_ref
 xdac idac code4 code3 code2 code1 code0 vb ib3 vdd vss bias_dac
 xsense vb vbp vbm ra rb rext vref isense chop cal_en vdd vss gm_sense
 xcmp rext vref cmp_clk cal_en q vdd vss comparator

@@ -30,6 +30,26 @@ def test_spread_over_the_corners_is_greatest_less_least():
     assert rows["Spread of S21 at 4 GHz over the corners, after calibration"][3] == "2.2"
 
 
+def test_spread_over_the_ranges_takes_every_crossing():
+    rows = {row[0]: row[1:] for row in table_rows(datasheet.figure_table(SPEC))}
+    assert rows["Spread of S21 at 4 GHz over the supply and temperature ranges, after calibration"][3] == "3.2"
+    text = datasheet.ranges_table(SPEC)
+    assert text.index("s21_4g_ff_hot\n") < text.index("s21_4g_ss_hot\n") < text.index("s21_4g_ff_cold_1v7\n")
+    assert text.rstrip().endswith("- 3.20")
+
+
+def test_spread_over_the_ranges_with_a_crossing_missing_fails(tmp_path):
+    copy = tmp_path / "spec"
+    shutil.copytree(SPEC, copy)
+    table = copy / "values.csv"
+    table.write_text("".join(line for line in table.read_text().splitlines(keepends=True)
+                             if not line.startswith("s21_4g_ff_hot,")))
+    with pytest.raises(datasheet.RunError):
+        datasheet.ranges_table(copy)
+    rows = {row[0]: row[1:] for row in table_rows(datasheet.figure_table(copy))}
+    assert rows["Spread of S21 at 4 GHz over the supply and temperature ranges, after calibration"][3] == "no figure"
+
+
 def test_row_with_no_value_says_so():
     rows = {row[0]: row[1:] for row in table_rows(datasheet.figure_table(SPEC))}
     assert rows["IIP3, tones at 3.95 and 4.05 GHz"][1:4] == ["no figure"] * 3

@@ -268,9 +268,9 @@ T {32/1 diode} 3685 -12 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3660 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 3660 0 0 1 {name=l38 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4160 0 0 0 {name=MPB
-W=64
+W=80
 L=1
-nf=16
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -281,12 +281,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {2x MPS into Mb} 4205 -12 0 0 0.15 0.15 {}
+T {2.5x MPS into Mb} 4205 -12 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4180 30 0 1 {name=l39 lab=vb}
 C {lab_pin.sym} 4180 -30 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 4180 0 0 1 {name=l41 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 4680 0 0 0 {name=MP3
-W=37
+W=46
 L=1
 nf=16
 mult=1
@@ -352,4 +352,4 @@ N 3140 430 3180 430 {lab=s0}
 N 3140 570 3180 570 {lab=s0}
 N 3180 430 3180 570 {lab=s0}
 T {BIAS DAC} 0 -260 0 0 0.4 0.4 {}
-T {Current into vb and ib3 is 2 iin (2 + code)/4.5, so mid-scale (code 16) gives 8 iin and the span from code 0 to 31 is 16.5.} 0 -230 0 0 0.2 0.2 {}
+T {Current into vb is 2.5 iin (2 + code)/4.5, so mid-scale (code 16) gives 10 iin and the span from code 0 to 31 is 16.5.} 0 -230 0 0 0.2 0.2 {}

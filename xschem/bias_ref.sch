@@ -12,6 +12,7 @@ C {opin.sym} -600 -680 0 0 {name=p5 lab=isense}
 C {opin.sym} -600 -650 0 0 {name=p6 lab=ifloor}
 C {iopin.sym} -600 -620 0 0 {name=p7 lab=rext}
 C {ipin.sym} -600 -590 0 0 {name=p8 lab=cal_en}
+C {opin.sym} -600 -560 0 0 {name=p9 lab=ivref}
 T {BETA MULTIPLIER} -60 -480 0 0 0.4 0.4 {}
 T {1:8 pair near weak inversion with 5 and 40 um2 of gate, so its offset moves the DAC current by a few percent} -60 220 0 0 0.2 0.2 {}
 T {START-UP} 360 -480 0 0 0.4 0.4 {}
@@ -973,3 +974,43 @@ C {lab_pin.sym} 4700 730 0 1 {name=l_MXH_s lab=tap}
 C {lab_pin.sym} 4660 700 0 1 {name=l_MXH_b lab=vss}
 T {MXI joins the OTA to the pin only after calibration, and MXH holds its input at the tap meanwhile,} 4280 780 0 0 0.2 0.2 {}
 T {so the OTA neither loads the pin nor carries the comparator's kick during the search} 4280 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -300 0 0 {name=MPV
+W=72
+L=1
+nf=18
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 -300 0 0 {name=l_MPV_g lab=vp}
+C {lab_pin.sym} 2820 -330 0 1 {name=l_MPV_s lab=vdd}
+C {lab_pin.sym} 2820 -300 0 1 {name=l_MPV_b lab=vdd}
+C {lab_pin.sym} 2820 -270 0 1 {name=l_MPV_d lab=vref_src}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -100 0 0 {name=MSV
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2780 -100 0 0 {name=l_MSV_g lab=cal_enb}
+C {lab_pin.sym} 2820 -130 0 1 {name=l_MSV_s lab=vref_src}
+C {lab_pin.sym} 2820 -100 0 1 {name=l_MSV_b lab=vdd}
+C {lab_pin.sym} 2820 -70 0 1 {name=l_MSV_d lab=ivref}
+T {V_REF SHARE} 2760 -480 0 0 0.4 0.4 {}
+T {MPV sources 0.6 of V_ref's current from vp, on only during calibration.} 2760 -440 0 0 0.2 0.2 {}
+T {vp's current rises about 16% from 27 to 85 C against isense's, with little process or resistor corner in the ratio,} 2760 -420 0 0 0.2 0.2 {}
+T {so the calibrated gm rises with temperature and makes up the gain that stage 2 and the follower lose} 2760 -400 0 0 0.2 0.2 {}

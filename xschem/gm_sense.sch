@@ -425,9 +425,9 @@ T {32/2 like MPD and MNXP, so MPR matches the string source} 3165 988 0 0 0.15 0
 C {lab_pin.sym} 3140 970 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 3140 1000 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3640 1000 0 0 {name=MPR
-W=160
+W=64
 L=2
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -438,7 +438,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {5 units of MPT: V_ref leg} 3685 988 0 0 0.15 0.15 {}
+T {2 units of MPT: V_ref leg, beside bias_ref's ivref} 3685 988 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3660 1030 0 1 {name=l57 lab=vref}
 C {lab_pin.sym} 3660 970 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 3660 1000 0 1 {name=l59 lab=vdd}
@@ -481,7 +481,7 @@ L=8.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {n = 15 with RH and RL} 3685 1188 0 0 0.15 0.15 {}
+T {n = 15 at 27 C with RH and RL} 3685 1188 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3620 1200 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 3640 1230 0 1 {name=l67 lab=vref}
 C {sky130_fd_pr/res_high_po.sym} 3640 1400 0 0 {name=RV1
@@ -1000,7 +1000,7 @@ C {lab_pin.sym} 4700 970 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 4700 1000 0 1 {name=l135 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4160 1400 0 0 {name=MNX
 W=0.42
-L=1
+L=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -1012,7 +1012,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {0.42/1: d1 and d2 near 0.36 V} 4205 1388 0 0 0.15 0.15 {}
+T {0.42/1.5: cascode bias of MN1C and MN2C} 4205 1388 0 0 0.15 0.15 {}
 C {lab_pin.sym} 4180 1430 0 1 {name=l136 lab=vss}
 C {lab_pin.sym} 4180 1400 0 1 {name=l137 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4680 800 0 0 {name=MPXOFF
