@@ -111,7 +111,8 @@ def goals():
     found = []
     for name in ("signoff/fillband.limits.toml", "signoff/fillband.toml"):
         for goal in tomllib.loads((ROOT / name).read_text()).get("goal", []):
-            names = re.findall(r"spec\.(\w+)", goal["value"])
+            # the value names each row twice, once under max and once under min
+            names = list(dict.fromkeys(re.findall(r"spec\.(\w+)", goal["value"])))
             if not goal["value"].startswith("max(") or not names:
                 raise RunError(f"goal {goal['figure']} is not a spread of rows: {goal['value']}")
             found.append((goal["figure"], GOAL_ABOUT.get(goal["figure"], goal["figure"]), names, goal.get("max")))

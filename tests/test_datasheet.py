@@ -36,6 +36,7 @@ def test_spread_over_the_ranges_takes_every_crossing():
     text = datasheet.ranges_table(SPEC)
     assert text.index("s21_4g_ff_hot\n") < text.index("s21_4g_ss_hot\n") < text.index("s21_4g_ff_cold_1v7\n")
     assert text.rstrip().endswith("- 3.20")
+    assert text.count("s21_4g_ff_hot\n") == 1 and text.count("   * - s21_4g") == 13
 
 
 def test_spread_over_the_ranges_with_a_crossing_missing_fails(tmp_path):
