@@ -2,7 +2,7 @@ Dynamic range
 =============
 
 The figures below are the Verilog-A model's (``model/fillband_lna.va``), not the transistors'.
-They were made by ``make dynamic-range`` (``fillband/dynamic_range.py``) at commit 09d4e1f.
+They were made by ``make dynamic-range`` (``fillband/dynamic_range.py``) at commit 036e306.
 At each corner the model bench found the calibrated code with the RTL, simulated the transistors
 at that code (lna_core extracted, the other blocks schematic) and fitted the model to them. The
 fitted model was then swept in ngspice.
@@ -30,31 +30,31 @@ tt
    * - Figure
      - Value
    * - Calibrated code
-     - 16
+     - 12
    * - Pole pair 1 (GHz, Q)
-     - 2.908, 2.06
+     - 2.915, 2.04
    * - Pole pair 2 (GHz, Q)
-     - 5.432, 3.72
+     - 5.431, 3.71
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.578
+     - 0.582
    * - Cubic coefficient (1/V^2)
-     - 110.2
+     - 111.0
    * - S21 at 4 GHz, model and transistors (dB)
-     - 13.55, 13.54
+     - 13.44, 13.43
    * - NF, greatest in band, model and transistors (dB)
-     - 4.34, 4.33
+     - 4.38, 4.36
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -9.19
+     - -9.22
    * - Input noise floor in 1 MHz (dBm)
-     - -109.58
+     - -109.54
    * - 1 dB compression point (dBm)
-     - -18.79
+     - -18.82
    * - IIP3 from the sweep (dBm)
-     - -9.29
+     - -9.32
    * - SFDR in 1 MHz (dB)
-     - 66.86
+     - 66.82
    * - SFDR printed by the model bench (dB)
-     - 66.79
+     - 66.74
 
 ss_hot
 ------
@@ -65,29 +65,29 @@ ss_hot
    * - Figure
      - Value
    * - Calibrated code
-     - 21
+     - 19
    * - Pole pair 1 (GHz, Q)
-     - 2.883, 1.96
+     - 2.875, 1.98
    * - Pole pair 2 (GHz, Q)
-     - 5.280, 4.07
+     - 5.276, 4.05
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.661
+     - 0.642
    * - Cubic coefficient (1/V^2)
-     - 99.0
+     - 102.5
    * - S21 at 4 GHz, model and transistors (dB)
-     - 13.41, 13.40
+     - 13.81, 13.81
    * - NF, greatest in band, model and transistors (dB)
-     - 5.10, 5.10
+     - 4.93, 4.93
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -8.76
+     - -8.90
    * - Input noise floor in 1 MHz (dBm)
-     - -108.57
+     - -108.73
    * - 1 dB compression point (dBm)
-     - -18.33
+     - -18.49
    * - IIP3 from the sweep (dBm)
-     - -8.84
+     - -8.99
    * - SFDR in 1 MHz (dB)
-     - 66.48
+     - 66.49
    * - SFDR printed by the model bench (dB)
      - 66.42
 
@@ -100,31 +100,31 @@ ss_cold
    * - Figure
      - Value
    * - Calibrated code
-     - 21
+     - 14
    * - Pole pair 1 (GHz, Q)
-     - 2.860, 2.03
+     - 2.876, 1.98
    * - Pole pair 2 (GHz, Q)
-     - 5.295, 4.02
+     - 5.296, 4.00
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.537
+     - 0.556
    * - Cubic coefficient (1/V^2)
-     - 110.6
+     - 110.3
    * - S21 at 4 GHz, model and transistors (dB)
-     - 13.82, 13.80
+     - 13.31, 13.31
    * - NF, greatest in band, model and transistors (dB)
-     - 3.94, 3.93
+     - 4.12, 4.12
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -9.23
+     - -9.22
    * - Input noise floor in 1 MHz (dBm)
-     - -110.27
+     - -110.07
    * - 1 dB compression point (dBm)
-     - -18.81
+     - -18.80
    * - IIP3 from the sweep (dBm)
-     - -9.33
+     - -9.32
    * - SFDR in 1 MHz (dB)
-     - 67.29
+     - 67.17
    * - SFDR printed by the model bench (dB)
-     - 67.22
+     - 67.09
 
 ff_cold
 -------
@@ -135,31 +135,31 @@ ff_cold
    * - Figure
      - Value
    * - Calibrated code
-     - 9
+     - 6
    * - Pole pair 1 (GHz, Q)
-     - 2.917, 2.38
+     - 2.924, 2.35
    * - Pole pair 2 (GHz, Q)
-     - 5.610, 4.16
+     - 5.604, 4.22
    * - Input noise voltage (nV/sqrt(Hz))
-     - 0.490
+     - 0.498
    * - Cubic coefficient (1/V^2)
-     - 141.6
+     - 140.8
    * - S21 at 4 GHz, model and transistors (dB)
-     - 14.52, 14.52
+     - 14.22, 14.22
    * - NF, greatest in band, model and transistors (dB)
-     - 3.48, 3.48
+     - 3.56, 3.56
    * - Point intercept of the transistors at -33 dBm (dBm)
-     - -10.32
+     - -10.29
    * - Input noise floor in 1 MHz (dBm)
-     - -110.75
+     - -110.66
    * - 1 dB compression point (dBm)
-     - -19.87
+     - -19.84
    * - IIP3 from the sweep (dBm)
-     - -10.45
+     - -10.42
    * - SFDR in 1 MHz (dB)
-     - 66.87
+     - 66.83
    * - SFDR printed by the model bench (dB)
-     - 66.77
+     - 66.73
 
 The model bench reads its intercept from -33 and -27 dBm per tone, where the cubic already
 compresses the tones a little, so its SFDR lies slightly under the one of the sweep.
