@@ -9,8 +9,10 @@ transformer feedback on that device flattens the two peaks. A source follower dr
 
 At start-up the IP calibrates its own bias against an external 1% resistor. A 5-bit
 successive-approximation search sets the bias DAC so that the gm of a replica of the input device,
-sensed on R_ext, equals a fixed ratio of on-chip resistors. The gain then follows R_ext and the
-lumped coils, not the spread of the transistors or of the on-chip poly.
+sensed on R_ext, equals a ratio of on-chip resistors. The ratio is tilted with temperature by
+two on-chip currents, so that stage 1 makes up the gain that stage 2 and the follower, whose
+currents the calibration does not trim in full, lose when hot. What is left of the gain's
+spread over process, supply and temperature is given under Gain spread.
 
 .. code-block:: text
 
@@ -22,7 +24,7 @@ lumped coils, not the spread of the transistors or of the on-chip poly.
                         |                      |                |
                        Ls1                    Ls3             M6 sink
                         |
-          VB (Mb) <-- bias_dac 2(2 + code)/4.5 <-- bias_ref (beta multiplier, start-up)
+          VB (Mb) <-- bias_dac 2.5(2 + code)/4.5 <-- bias_ref (beta multiplier, start-up)
             |
      replica pair Mra/Mrb -- gm_sense (chopped) -- rext pin -- R_ext to vss
                                  |                    |
@@ -109,7 +111,9 @@ Operating conditions
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -20 C) and
 ff_cold (1.9 V, -20 C), with resistors and capacitors high at the slow corners and low at the fast
-one. Four crossings outside them are recorded in ``doc/crossings.rst``.
+one. S21 at 4 GHz is also a sign-off row at every other crossing of the supply and temperature
+ends for each process (Gain spread). ``doc/crossings.rst`` records the shortest benches at those
+crossings and at two with the passives crossed against the transistors.
 
 Calibration
 -----------
@@ -133,7 +137,7 @@ done rises on the 47th rising clock edge after the release of rst_n, about 2.35 
 amplifier is biased from the start and carries the RF path during the calibration, but its gain
 is only the calibrated one once done is high. The bias then settles from the last trial codes
 through the gate filters of M1 and M3, and the follower sink moves onto its R_ext reference: the
-gain at 4 GHz holds within 0.1 dB of its settled value from 0.17 to 0.33 us after done, and
+gain at 4 GHz holds within 0.1 dB of its settled value from 0.19 to 0.30 us after done, and
 the power settles within 1% of the held-code operating point by 2 us after done (chain bench,
 core extracted, four corners).
 
@@ -145,10 +149,10 @@ Use
   ``doc/design_review.rst``). cal_error shows this case, and also an open (code 0) or shorted
   (code 31) R_ext.
 - The clock must run until done. With the clock stopped mid-search, sar_cal stays at a trial code
-  with cal_en high, and the replica and sense path keep drawing current (24.6 mW at tt was
-  measured in that state, finding DR23).
+  with cal_en high, and the replica and sense path keep drawing current (about 25 mW at tt,
+  finding DR23).
 - After done, R_ext also sets the follower's sink current. A pin shorted to vss gives a sink of
-  5.6 to 7.7 mA and 20.4 to 32.3 mW over the four corners, and an open pin turns the sink off,
+  5.6 to 7.7 mA and 22.2 to 34.8 mW over the four corners, and an open pin turns the sink off,
   so the output carries no signal (pin_fault bench, code held at 31 and 0, where such a pin
   calibrates). Both cases end the calibration with cal_error.
 - On cal_error, the system should reset and calibrate again. A second run in the same conditions
@@ -157,9 +161,10 @@ Use
 Choosing R_ext
 ~~~~~~~~~~~~~~
 
-The loop sets the replica's gm so that gm times R_ext equals a ratio of on-chip resistors. R_ext
+The loop sets the replica's gm so that gm times R_ext equals a ratio of on-chip resistors, which
+rises with temperature by design (Gain spread). R_ext
 therefore sets the gain: a larger R_ext gives a smaller gm and a lower code. The design is
-centred for 1.87 kohm, where the code lands at 8 to 22 over the corners and mismatch samples
+centred for 1.87 kohm, where the code lands at 5 to 22 over the corners and mismatch samples
 against a range of 0 to 31. The sign-off corners take R_ext 1% high at the slow corners and 1%
 low at the fast one. Use a 1% part with a low temperature coefficient (thin film), since
 the gain follows R_ext's drift after the calibration, and so does the follower's sink current
@@ -205,11 +210,22 @@ record over a wider power range is in ``doc/dynamic_range.rst``.
 Gain spread
 -----------
 
-The calibration holds the gain at 4 GHz within 1.12 dB over the four corners (13.40 to 14.52
-dB, limit 1.5 dB). With the code fixed at mid-scale (16) the same corners spread 3.29 dB, from
-12.54 dB at ss_hot to 15.82 dB at ff_cold, so the calibration removes most of the spread. The
-fast corner stays the highest after calibration, because the fixed share of stage 2's current
-does not follow the code.
+The specification's limit of 1.5 dB on the spread of the calibrated gain at 4 GHz applies over
+every corner of the supply and temperature ranges. The calibration holds it within 1.20 dB over
+the 13 points of the table below (tt, and every crossing of 1.7 and 1.9 V with -20 and 85 C for
+each process, with resistors, capacitors and R_ext paired with the process as at the sign-off
+corners), from 13.02 dB with fast devices at 85 C and 1.7 V to 14.22 dB at ff_cold. Over the four
+sign-off corners alone it is 0.91 dB (13.31 to 14.22 dB). With the code fixed at mid-scale (16)
+those four corners spread 2.96 dB, from 13.32 dB at ss_hot to 16.28 dB at ff_cold.
+
+The calibration holds the replica's gm, and so stage 1's. Stage 2 takes part of its current
+from a floor that no code moves, and the follower's sink is referred to R_ext, so their gain
+falls with temperature, most with fast devices, which run near threshold when cold. The
+calibration's target therefore rises with temperature (V_ref's string is fed partly from the beta
+multiplier), so that stage 1 makes up that loss. The fast corner still gives the highest and the
+lowest point, 1.20 dB apart.
+
+.. include:: datasheet_ranges.rst
 
 Over mismatch, each corner was run with 8 fixed-seed samples. The calibration finds its code
 again in every sample, so what is left is the mismatch that the replica does not share with the
@@ -217,13 +233,13 @@ amplifier.
 
 .. include:: datasheet_spread.rst
 
-The calibrated code stays within 8 to 22 over every corner and sample, at least 8
+The calibrated code stays within 5 to 22 over every corner and sample, at least 5
 codes from either rail (the code picture above).
 
 Open items
 ----------
 
-- S11 is -8.5 to -6.1 dB in the band over the four corners (-6.07 dB at ff_cold), against the
+- S11 is -8.5 to -6.1 dB in the band over the four corners (-6.12 dB at ff_cold), against the
   specification's stretch goal and the design's own row of -10 dB. The input network is of
   third order (a shunt coil at the pad, a series coil, a MIM at the tap of the gate coil and the
   gate coil) and gives -10.8 to -11.5 dB with lna_core simulated from its schematic; M1's drawn
@@ -232,7 +248,7 @@ Open items
 - S22 is -6.9 to -5.0 dB over the four corners, against a stretch goal of -10 dB.
 - With resistance: lna_core's gate and wiring resistance, computed from its layout script
   (``fillband/resistance.py``), is simulated only in the ``rf_resistance`` bench, not in the
-  other benches. The extraction is capacitance only. There, NF at ss_hot is 5.40 dB against
+  other benches. The extraction is capacitance only. There, NF at ss_hot is 5.21 dB against
   5.5 dB.
 - The model's only nonlinearity is a cubic, so its 1 dB compression point lies 9.6 dB under its
   intercept by construction. The transistors' own compression was not simulated.
@@ -241,3 +257,8 @@ Open items
   schematics with estimated wire loads.
 - The start-up has no guard of its own (``doc/design_review.rst``, DR32): rst_n must follow a good
   supply.
+- With fast devices at 85 C and 1.9 V (resistors low), a crossing inside the operating range,
+  gm_sense keeps 49.7 mV of vds - vdsat against the design's own 50 mV, and the calib bench's
+  trip run reads a comparator offset of -28.2 mV, against -2.9 to +0.3 mV elsewhere; the cause
+  is not found. The calibration there still lands on the code that an ideal comparison gives
+  (``doc/crossings.rst``).

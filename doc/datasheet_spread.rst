@@ -1,6 +1,6 @@
 .. Made by fillband/datasheet.py.
 
-From the whole sign-off run (.ci/run, commit c25bd9b), lna_core extracted.
+From the whole sign-off run (.ci/run, commit 42ea278), lna_core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -10,22 +10,22 @@ From the whole sign-off run (.ci/run, commit c25bd9b), lna_core extracted.
      - Samples, least to greatest (dB)
      - Sigma (dB)
    * - tt
-     - 13.54
-     - 13.33 to 13.84
-     - 0.16
+     - 13.43
+     - 13.38 to 13.82
+     - 0.15
    * - ss_hot
-     - 13.40
-     - 13.05 to 13.62
-     - 0.19
-   * - ss_cold
-     - 13.80
-     - 13.58 to 14.06
+     - 13.81
+     - 13.78 to 14.26
      - 0.16
+   * - ss_cold
+     - 13.31
+     - 13.30 to 13.71
+     - 0.15
    * - ff_cold
-     - 14.52
-     - 14.30 to 14.82
-     - 0.18
+     - 14.22
+     - 13.98 to 14.42
+     - 0.16
    * - all four
-     - 13.40 to 14.52
-     - 13.05 to 14.82
+     - 13.31 to 14.22
+     - 13.30 to 14.42
      - 

@@ -397,3 +397,9 @@ resistance of ``fillband/resistance.py`` in series at the extracted core's RF de
        MRA in the middle of the lower row and MRB mirrored in the upper.
      - lna_core.toml: LVS, the replica gm row and the planted fault
        (replica strips on M1's bars, caught by LVS).
+   * - G1
+     - S21 at 4 GHz spread 1.89 dB over the supply and temperature crossings; fast devices
+       lost 1.89 dB when hot.
+     - medium
+     - V_ref partly fed from the beta multiplier: the calibrated gm rises when hot.
+     - Goal s21_4g_spread_ranges_db: 1.20 dB.

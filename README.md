@@ -5,7 +5,8 @@ impulse-radar presence sensor. Two nfet_01v8 cascode stages use pole converging:
 each common-gate device pulls the second pole pair toward the first, and negative drain-source
 transformer feedback on that device flattens the two peaks. A source follower drives 50 ohm. At
 start-up a successive-approximation loop sets the bias so that a replica's gm times an external
-1% resistor equals a fixed ratio of on-chip resistors, so gain holds over process and temperature.
+1% resistor equals a ratio of on-chip resistors, tilted with temperature by a ratio of two
+on-chip currents, so that the gain of the whole chain holds over process, supply and temperature.
 
 ```
                        vdd                    vdd                    vdd
@@ -16,7 +17,7 @@ start-up a successive-approximation loop sets the bias so that a replica's gm ti
    |               |            |                       |               |
   Lpad             Cm          Ls1                     Ls3            M6 sink <-- isf (R_ext)
                                 |
-          VB (Mb) <-- bias_dac 2(2 + code)/4.5 <-- bias_ref (beta multiplier, start-up)
+          VB (Mb) <-- bias_dac 2.5(2 + code)/4.5 <-- bias_ref (beta multiplier, start-up)
             |
    replica pair Mra/Mrb -- gm_sense -- rext pin (R_ext to vss)
                               |                  |
@@ -29,7 +30,19 @@ The input is matched by a third-order network: a shunt coil Lpad at the pad, the
 capacitor, a series coil Lser, a 0.62 pF MIM Cm at the tap, and the gate coil Lg1 with Ls1 and
 M1's gate. The follower sink's current is referred to R_ext once the calibration has ended: an
 OTA in bias_ref forces a tap of a diode's VGS onto the rext pin, and the pin current is copied
-into the sink's mirror. The coils and transformers are lumped models with Q = 8 at 4 GHz
+into the sink's mirror.
+
+The calibration sets gm_r·R_ext = V_ref/ΔV, where ΔV is the gate split of the replica pair and
+V_ref the comparator's threshold, both on res_high_po strings. ΔV is set by the sense current
+from bias_ref's VGS-over-R loop. V_ref's string takes 0.4 of its current from a copy of the same
+current and, during the calibration only, 0.6 from the beta multiplier (MPV in bias_ref). The
+beta multiplier's current rises about 16% against the sense current from 27 to 85 C and falls
+11% at -20 C, with little process or resistor corner in that ratio, so the calibrated gm rises
+with temperature. Stage 2 and the follower run on currents that the code trims only in part or
+not at all, and their gain falls when hot, most with fast devices, which sit near threshold when
+cold. Stage 1's extra gain when hot makes that up.
+
+The coils and transformers are lumped models with Q = 8 at 4 GHz
 (`spice/coils.sp`). Leaf cells are xschem schematics in `xschem/`, netlisted into
 `build/xschem/` by the Makefile. The levels above them are hand-written SPICE in `spice/`. The calibration logic is `rtl/sar_cal.sv`; in every
 transistor run it is the RTL itself, run by Icarus through ngspice's d_cosim, and every digital
@@ -70,7 +83,7 @@ substitute was needed.
 |---|---|---|
 | lna_core | xschem | g1 s1 x1 s2 g2c d1 g3 s3 x2 s4 g4c d3 vb ib3 vc vbp vbm ra rb vdd vss |
 | sf_buffer | xschem | in out isf vdd vss |
-| bias_ref | xschem | idac isf isense ifloor rext cal_en vdd vss |
+| bias_ref | xschem | idac isf isense ifloor ivref rext cal_en vdd vss |
 | bias_dac | xschem | iin code4 code3 code2 code1 code0 vb ib3 vdd vss |
 | gm_sense | xschem | vb vbp vbm ra rb rext vref isense chop cal_en vdd vss |
 | comparator | xschem | inp inn clk cal_en q vdd vss |
@@ -88,8 +101,8 @@ The calibration runs on a 20 MHz clock. After `rst_n` rises, `sar_cal` raises `c
 one strobe of the comparator. A second conversion runs with `chop` high, which exchanges the two
 replica devices and also which pfet and nfet mirror branch feeds the pin and which is the diode,
 so every matched pair that carries the replica current enters the two codes with opposite
-signs. The two codes are averaged, rounding up. The DAC gives 2(2 + code)/4.5 of its input
-current (a span of 16.5 from code 0 to 31, mid-scale at code 16 as before). `done` rises on the 47th clock edge after the reset and
+signs. The two codes are averaged, rounding up. The DAC gives 2.5(2 + code)/4.5 of its input
+current into vb (a span of 16.5 from code 0 to 31, mid-scale at code 16). `done` rises on the 47th clock edge after the reset and
 `cal_en` falls, which turns off the replica, the sense string and the comparator. `cal_error`
 rises with `done` when the plain or the chopped conversion ended at code 0 or 31, which a
 calibration before the supply is good, or with R_ext open or shorted, gives. The system then
@@ -99,7 +112,7 @@ use.
 ## Results
 
 All figures below come from one whole sign-off run of `signoff/fillband.toml` on the design of
-this commit (`.ci/run` on a clean clone at commit c25bd9b, after which only records changed; the
+this commit (`.ci/run` on a clean clone at commit 42ea278, after which only records, their generators and `signoff/pending` changed; the
 run that also made the datasheet's figures). lna_core
 is simulated extracted from its layout (capacitance only); the other blocks are simulated from
 their xschem netlists with junction areas and estimated wire loads, so the sign-off tool labels
@@ -111,101 +124,119 @@ are the Verilog-A model fitted at each corner from that corner's transistor runs
 
 | Figure | Bench | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Calibrated code (plain, chopped) | rf | 16 (16, 16) | 21 (21, 21) | 21 (21, 20) | 9 (9, 9) |  |
-| Code over 8 samples | rf | 14 to 17 | 19 to 22 | 18 to 22 | 8 to 10 | 3 to 28 |
-| S21 in band, least (dB) | rf | 13.54 | 13.33 | 13.77 | 14.39 | >= 10 |
-| Ripple (dB) | rf | 0.78 | 1.37 | 1.30 | 1.47 | <= 2.5 |
-| NF, greatest in band (dB) | rf | 4.33 | 5.10 | 3.93 | 3.48 | <= 5.5 |
-| S11, greatest in band (dB) | rf | -7.26 | -8.44 | -8.47 | -6.07 | <= -10 (own row and stretch) |
-| S22, greatest in band (dB) | rf | -6.12 | -6.86 | -5.93 | -5.03 | <= -10 (stretch) |
-| K, least 0.1 to 20 GHz, 8 samples | rf | 109.6 | 110.9 | 111.8 | 81.0 | > 1 |
-| abs(delta), greatest, 8 samples | rf | 0.670 | 0.680 | 0.676 | 0.658 | < 1 |
-| Ring ratio after a kick, 8 samples | rf | 2.2e-07 | 2.5e-07 | 2.5e-07 | 1.7e-07 | <= 1 |
-| Ring tail, 8 samples | rf | 1.7e-11 | 1.9e-11 | 1.9e-11 | 1.4e-11 | <= 0.01 |
-| S21 at 4 GHz (dB) | rf | 13.54 | 13.40 | 13.80 | 14.52 | >= 10, spread <= 1.5 |
-| S21 at 4 GHz over 8 samples (dB) | rf | 13.33 to 13.84 | 13.05 to 13.62 | 13.58 to 14.06 | 14.30 to 14.82 |  |
-| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.16 | 0.19 | 0.16 | 0.18 | <= 0.3 |
-| S21 at 4 GHz, code 16 (dB) | rf | 13.54 | 12.54 | 12.95 | 15.82 | printed |
+| Calibrated code (plain, chopped) | rf | 12 (12, 12) | 19 (19, 19) | 14 (14, 14) | 6 (6, 6) |  |
+| Code over 8 samples | rf | 11 to 13 | 17 to 22 | 13 to 15 | 5 to 6 | 3 to 28 |
+| S21 in band, least (dB) | rf | 13.43 | 13.77 | 13.26 | 14.11 | >= 10 |
+| Ripple (dB) | rf | 0.79 | 1.30 | 1.34 | 1.33 | <= 2.5 |
+| NF, greatest in band (dB) | rf | 4.36 | 4.93 | 4.12 | 3.56 | <= 5.5 |
+| S11, greatest in band (dB) | rf | -7.29 | -8.36 | -8.54 | -6.12 | <= -10 (own row and stretch) |
+| S22, greatest in band (dB) | rf | -6.10 | -6.89 | -5.88 | -5.01 | <= -10 (stretch) |
+| K, least 0.1 to 20 GHz, 8 samples | rf | 110.5 | 99.6 | 118.7 | 84.9 | > 1 |
+| abs(delta), greatest, 8 samples | rf | 0.671 | 0.681 | 0.677 | 0.660 | < 1 |
+| Ring ratio after a kick, 8 samples | rf | 2.1e-07 | 2.5e-07 | 2.4e-07 | 1.7e-07 | <= 1 |
+| Ring tail, 8 samples | rf | 1.7e-11 | 2.0e-11 | 1.8e-11 | 1.3e-11 | <= 0.01 |
+| S21 at 4 GHz (dB) | rf | 13.43 | 13.81 | 13.31 | 14.22 | >= 10, spread <= 1.5 |
+| S21 at 4 GHz over 8 samples (dB) | rf | 13.38 to 13.82 | 13.78 to 14.26 | 13.30 to 13.71 | 13.98 to 14.42 |  |
+| Sigma of S21 at 4 GHz, 8 samples (dB) | rf | 0.15 | 0.16 | 0.15 | 0.16 | <= 0.3 |
+| S21 at 4 GHz, code 16 (dB) | rf | 14.23 | 13.32 | 13.73 | 16.28 | printed |
 | Follower sink (mA) | rf | 4.53 | 4.55 | 4.55 | 4.55 | >= 4.3 |
-| Follower sink, least of 8 samples (mA) | rf | 4.43 | 4.46 | 4.44 | 4.44 | >= 4.3 |
-| Code with resistance | rf_resistance | 18 | 23 | 24 | 10 |  |
-| S21 in band, least, with resistance (dB) | rf_resistance | 13.45 | 13.10 | 13.75 | 14.26 | >= 10 |
-| NF, greatest in band, with resistance (dB) | rf_resistance | 4.57 | 5.40 | 4.15 | 3.75 | <= 5.5 |
-| S11, greatest in band, with resistance (dB) | rf_resistance | -7.14 | -8.22 | -8.25 | -5.99 | <= -10 (own row) |
-| IIP3 (dBm) | linearity | -9.19 | -9.03 | -9.42 | -10.62 | >= -12 |
-| Chain gain at 4 GHz, 2 us after done (dB) | chain | 13.46 | 13.33 | 13.75 | 14.40 | >= 10 |
-| Gain holds within 0.1 dB after done (us) | chain | 0.33 | 0.27 | 0.17 | 0.26 | printed |
-| Power, 2 us after done (mW) | chain | 17.89 | 18.16 | 16.21 | 17.57 | <= 20 at tt (own row <= 18) |
-| Power against the held-code operating point (%) | chain | 0.09 | 0.26 | 0.09 | 0.02 | <= 1 |
+| Follower sink, least of 8 samples (mA) | rf | 4.48 | 4.52 | 4.50 | 4.49 | >= 4.3 |
+| Code with resistance | rf_resistance | 13 | 21 | 16 | 6 |  |
+| S21 in band, least, with resistance (dB) | rf_resistance | 13.23 | 13.62 | 13.23 | 13.72 | >= 10 |
+| NF, greatest in band, with resistance (dB) | rf_resistance | 4.64 | 5.21 | 4.33 | 3.91 | <= 5.5 |
+| S11, greatest in band, with resistance (dB) | rf_resistance | -7.20 | -8.09 | -8.36 | -6.10 | <= -10 (own row) |
+| IIP3 (dBm) | linearity | -9.22 | -9.26 | -9.22 | -10.53 | >= -12 |
+| Chain gain at 4 GHz, 2 us after done (dB) | chain | 13.36 | 13.74 | 13.25 | 14.11 | >= 10 |
+| Gain holds within 0.1 dB after done (us) | chain | 0.30 | 0.27 | 0.19 | 0.26 | printed |
+| Power, 2 us after done (mW) | chain | 17.64 | 19.06 | 15.40 | 17.09 | <= 20 at tt (own row <= 18) |
+| Power against the held-code operating point (%) | chain | 0.09 | 0.25 | 0.09 | 0.01 | <= 1 |
 | cal_error after calibration | chain | 0 | 0 | 0 | 0 | 0 |
 | cal_error with R_ext open | chain_open | 1 | 1 | 1 | 1 | 1 |
 | Start-up, iref over forced-on | startup | 1.000 | 1.000 | 1.000 | 1.000 | 0.95 to 1.05 |
 | Phase margin of bias_ref's loop (deg) | bias_loop | 87.9 | 88.2 | 88.4 | 87.6 | >= 45 |
 | Phase margin of the sink reference's loop (deg) | bias_loop | 70.2 | 78.2 | 81.9 | 56.6 | >= 45 |
 | Follower sink with R_ext shorted, code 31 (mA) | pin_fault | 7.05 | 6.76 | 5.59 | 7.72 | <= 9 |
-| Full scale at the comparator (mV) | calib | 1020 | 938 | 915 | 1148 | >= 300 |
-| Comparator trip offset (mV) | calib | -0.81 | -0.15 | 0.25 | -1.75 | printed |
-| Least vds - vdsat in gm_sense (mV) | calib | 91 | 103 | 67 | 78 | >= 50 |
-| Model against transistors, S21 at 4 GHz (dB) | model | 0.005 | 0.007 | 0.011 | 0.007 | <= 0.5 |
-| Model's least S21 in band (dB) | model | 13.55 | 13.34 | 13.77 | 14.44 | >= 10 |
-| Model's SFDR in 1 MHz (dB) | model | 66.79 | 66.42 | 67.22 | 66.77 | >= 60 (stretch) |
-| Model's pole pairs (GHz, Q) | model | 2.91, 2.06 and 5.43, 3.72 | 2.88, 1.96 and 5.28, 4.07 | 2.86, 2.03 and 5.29, 4.02 | 2.92, 2.38 and 5.61, 4.16 |  |
+| Full scale at the comparator (mV) | calib | 1079 | 991 | 993 | 1149 | >= 300 |
+| Comparator trip offset (mV) | calib | -1.53 | -0.13 | -0.55 | -2.29 | printed |
+| Least vds - vdsat in gm_sense (mV) | calib | 91 | 97 | 69 | 76 | >= 50 |
+| Model against transistors, S21 at 4 GHz (dB) | model | 0.004 | 0.008 | 0.009 | 0.005 | <= 0.5 |
+| Model's least S21 in band (dB) | model | 13.44 | 13.76 | 13.25 | 14.15 | >= 10 |
+| Model's SFDR in 1 MHz (dB) | model | 66.74 | 66.42 | 67.09 | 66.73 | >= 60 (stretch) |
+| Model's pole pairs (GHz, Q) | model | 2.91, 2.04 and 5.43, 3.71 | 2.87, 1.98 and 5.28, 4.05 | 2.88, 1.98 and 5.30, 4.00 | 2.92, 2.35 and 5.60, 4.22 |  |
 
-The calibrated S21 at 4 GHz spreads 1.12 dB over the four corners (1.5 dB allowed), against
-3.29 dB with the code fixed at 16. Over the corners and their 8 mismatch samples together it
-spans 13.05 to 14.82 dB. The power at tt, read 2 us after done, is 17.89 mW, within 0.09% of the
-held-code operating point; at ff_cold it is 17.57 mW. At fast, 85 C and 1.7 V the full scale
-is 965 mV (own row `cal_fullscale_fast_hot`) and gm_sense keeps 59 mV of vds - vdsat (own
-row `sense_headroom_fast_hot`). The input match is the one row that the design misses at the four corners: S11 is
--8.5 to -6.1 dB over the corners against the own row input_match's -10 dB, and it stays in
-`signoff/pending` with three recorded attempts (`doc/failures.rst`); the stretch rows s11 and s22
-are printed as missed. The logic's rows give no failure in 270 cases of the self-checking
-testbench and no unknown output after reset. The routed sar_cal has 33.0 ns of setup slack
-and 0.21 ns of hold slack over the slow and fast corners with the 5% derate, and no routing
-or antenna violation. Every planted fault (start-up injector, rounding bit of sar_cal, doubled
-Ls3, and the layout fault of `lna_core.toml`) is caught. `doc/datasheet.rst` holds the table of
-every row with its least, typical and greatest figure and its source, and the curves.
-`doc/crossings.rst` records the four crossings outside the corners (`make crossings` on this
-design), each with the rf_resistance bench too. Every binding figure of the specification holds
-there: S21 at least 12.61 dB in the band (12.41 dB with resistance), NF at most 4.93 dB (5.23 dB
-with resistance), both at fast, 85 C, 1.7 V with resistors low. The follower sink holds at least
-4.39 mA, at fast, 85 C, 1.7 V with resistors high, where the code reaches 24 (28 with
-resistance, at the limit of the 3-code margin that the own row code_range keeps at the four
-corners). gm_sense keeps at least 57 mV of vds - vdsat at every crossing. S11 at the crossings is
--6.0 to -8.6 dB.
+The calibrated S21 at 4 GHz spreads 0.91 dB over the four corners (1.5 dB allowed), against
+2.96 dB with the code fixed at 16. The specification's limit holds over all corners, so the
+sign-off also takes S21 at 4 GHz at every other crossing of 1.7 and 1.9 V with -20 and 85 C for
+each process, with the passives and R_ext paired with the process as at the corners (own rows
+s21_4g_tt_cold_1v7 to s21_4g_ff_hot_1v9, goal s21_4g_spread_ranges_db). Over those 13 points it
+spans 13.02 dB (fast devices, 85 C, 1.7 V) to 14.22 dB (ff_cold), a spread of 1.20 dB:
+
+| Process | -20 C, 1.7 V | -20 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V | 27 C, 1.8 V |
+|---|---|---|---|---|---|
+| tt | 13.32 | 13.20 | 13.68 | 13.62 | 13.43 |
+| ss, resistors high | 13.31 (ss_cold) | 13.18 | 13.81 (ss_hot) | 13.73 |  |
+| ff, resistors low | 14.01 | 14.22 (ff_cold) | 13.02 | 13.21 |  |
+
+Over the corners and their 8 mismatch samples together S21 at 4 GHz spans 13.30 to 14.42 dB.
+The power at tt, read 2 us after done, is 17.64 mW, within 0.09% of the held-code operating
+point; at ff_cold it is 17.09 mW. At fast, 85 C and 1.7 V the full scale is 953 mV (own row
+`cal_fullscale_fast_hot`) and gm_sense keeps 61 mV of vds - vdsat (own row
+`sense_headroom_fast_hot`). The input match is the one row that the design misses at the four
+corners: S11 is -8.5 to -6.1 dB over the corners against the own row input_match's -10 dB, and
+it stays in `signoff/pending` with three recorded attempts (`doc/failures.rst`); the stretch rows
+s11 and s22 are printed as missed. The logic's rows give no failure in 270 cases of the
+self-checking testbench and no unknown output after reset. The routed sar_cal has 33.0 ns of
+setup slack and 0.21 ns of hold slack over the slow and fast corners with the 5% derate, and no
+routing or antenna violation. Every planted fault (start-up injector, rounding bit of sar_cal,
+doubled Ls3, and the layout fault of `lna_core.toml`) is caught. `doc/datasheet.rst` holds the
+table of every row with its least, typical and greatest figure and its source, and the curves.
+
+`doc/crossings.rst` records the blocks' shortest benches (calib, startup, rf and rf_resistance)
+at the nine crossings above that are not corners and at two with the passives crossed against
+the transistors (fast devices at 85 C and 1.7 V with resistors high, slow devices at -20 C and
+1.7 V with resistors low), from `make crossings` on this design. S21 in the band is at least
+12.81 dB there (12.63 dB with resistance) and NF at most 4.85 dB (5.10 dB with resistance), both
+with fast devices at 85 C and 1.7 V, and the follower sink holds at least 4.39 mA, at the same
+point with resistors high, where the code reaches 24 (27 with resistance). With the passives
+crossed the gain lies outside the spread above: 12.93 dB at 4 GHz with slow devices at -20 C and
+resistors low, 1.28 dB under ff_cold. S11 at the crossings is -5.97 to -8.65 dB. Two figures miss
+at fast, 85 C and 1.9 V, resistors low, and are listed in `signoff/pending`: gm_sense keeps 49.7
+mV of vds - vdsat (48.7 mV before the V_ref share was added), and the calib bench's trip run
+reads a comparator offset of -28.2 mV, against -2.9 to +0.3 mV at every other corner and crossing,
+while the rf bench there calibrates to the code that an ideal comparison gives (11).
 
 No poly shunt sits across a gain-stage load. The one resistor shunt in the signal path is a
 1 kohm res_generic_po from the follower output to ground, 5% of the 50 ohm load's conductance,
 which holds abs(delta) under 1 at 50 MHz where both coupling capacitors are open.
 
-Output noise at 3.9 to 4.1 GHz at tt, code 16, by source: the rf bench's noise deck of one
-schematic run of lna_core (`signoff sim signoff/fillband.toml rf --corner tt --schematic`), whose deck was run once more
-in its folder with the analysis changed to ngspice's integrated noise over 3.9 to 4.1 GHz with
-per-device output, so that each device keeps its name. The extracted core splits M1 and the replicas into
-units, so its shares were not taken.
+Output noise at 3.9 to 4.1 GHz at tt, code 12, by source: the rf bench's noise deck of one
+schematic run of lna_core (`signoff sim signoff/fillband.toml rf --corner tt --schematic`, at the code
+that its calibration found), whose deck was run once more in its folder with the analysis changed to
+ngspice's integrated noise over 3.9 to 4.1 GHz with per-device output, so that each device keeps
+its name. The extracted core splits M1 and the replicas into units, so its shares were not taken.
 
 | Source | Share |
 |---|---|
-| 50 ohm source | 40.3% |
-| Lg1 coil loss | 11.2% |
-| M1 | 9.3% |
-| M4 | 9.2% |
+| 50 ohm source | 39.9% |
+| Lg1 coil loss | 11.1% |
+| M1 | 10.3% |
+| M4 | 9.5% |
 | M4 gate damping resistor RD4 | 6.6% |
-| Lpad coil loss | 4.2% |
-| M2 | 3.2% |
+| Lpad coil loss | 4.1% |
+| M2 | 3.3% |
 | Lser coil loss | 2.5% |
 | Follower M5 | 2.1% |
-| Follower sink M6 | 1.9% |
+| Follower sink M6 | 2.0% |
 | Ls1 coil loss | 1.3% |
-| Lgc2 coil loss | 1.2% |
+| Lgc2 coil loss | 1.3% |
 | M2 gate damping resistor RD2 | 1.2% |
-| the rest | 5.8% |
+| the rest | 4.8% |
 
 `doc/poles.rst` and `doc/poles.png` (made by `make poles`) show pole converging in stage 1 from
-rational fits of its AC response (schematic, tt, code 16, fits of sixth order since the
+rational fits of its AC response (schematic, tt, code 12, where tt calibrates, fits of sixth order since the
 third-order input network adds its own poles). With the transformer coupled, the CG gate coil
-pulls the second pole pair from 7.12 to 6.40 GHz, toward the first at 5.2 to 5.7 GHz, and with
-the gate coil in place the negative coupling lowers that pair's Q from 15.4 to 2.72, which
+pulls the second pole pair from 7.11 to 6.40 GHz, toward the first at 5.2 to 5.7 GHz, and with
+the gate coil in place the negative coupling lowers that pair's Q from 14.9 to 2.72, which
 flattens the two peaks. The gate coils are 2 nH. With 2.5 nH the least K fell to 52 at ff_cold and the gain peaked at 5.6 GHz, above the band
 (small-signal runs with the code held), so 2 nH was kept and checked by the kick at every corner.
 
@@ -330,9 +361,10 @@ metrics.
 
 CPU time of each bench in the whole sign-off run of the results table (`python3 -m
 fillband.bench_times`, each run's wall time summed, which stands for CPU time because every
-ngspice run is single-threaded): chain 56.0 min (4 runs, each 2 us past done and a held-code
-operating point), rf 53.3 min (36 runs), linearity 13.4 min, calib 6.1 min, model 4.4 min,
-rf_resistance 1.8 min, chain_open 1.8 min, flow 1.7 min of wall time on two threads, startup 1.2
-min, bias_loop and pin_fault 0.2 min each, and logic under a second. On 8 cores the sign-off of
-`fillband.toml` took 1,476 s (the rows 1,349 s and the three planted faults 127 s), and the
-sign-off of `lna_core.toml` 15 s.
+ngspice run is single-threaded): rf 84.3 min (45 runs: the four corners with 8 samples each and
+the nine crossings of the spread rows), chain 73.1 min (4 runs, each 2 us past done and a
+held-code operating point), linearity 16.2 min, calib 6.9 min, model 4.9 min, rf_resistance 2.2
+min, startup 2.1 min, chain_open 1.9 min, flow 1.8 min of wall time on two threads, bias_loop
+0.3 min, pin_fault 0.2 min, and logic under a second. That run shared the 8 cores with `make
+crossings`, so these times and its wall times are longer than on an idle machine: the sign-off of `fillband.toml` took 1,970 s (the rows
+1,804 s and the three planted faults 164 s), and the sign-off of `lna_core.toml` 15 s.
