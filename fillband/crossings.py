@@ -15,30 +15,32 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/crossings"
 BENCHES = ("calib", "startup", "rf", "rf_resistance")
-PAIRED = {"tt": (None, 1.0), "ss": ("high", 1.01), "ff": ("low", 0.99)}
 PROCESS = {"tt": "typical", "ss": "slow", "ff": "fast"}
-CORNERS = {("ss", 1.7, 85), ("ss", 1.7, -20), ("ff", 1.9, -20)}
+
+
+def corners():
+    """The specification's corners, as read from its limits file."""
+    return tomllib.loads((ROOT / "signoff/fillband.limits.toml").read_text())["corner"]
+
+
+def crossing(process, vdd, temp, passives, rext_scale):
+    name = f"{process}_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}"
+    about = f"{PROCESS[process]} devices, {temp} C, {vdd} V"
+    if passives:
+        name += f"_{passives}"
+        about += f", resistors and capacitors {passives}"
+    return name, process, vdd, temp, passives, rext_scale, about
 
 
 def crossings():
     """Every crossing of the supply and temperature ends for each process, with the passives and R_ext paired
     with the process as at the corners, less the corners themselves; then the passives crossed against the
     transistors at the two crossings that stress them most."""
-    found = []
-    for process in ("tt", "ss", "ff"):
-        passives, rext_scale = PAIRED[process]
-        for temp in (-20, 85):
-            for vdd in (1.7, 1.9):
-                if (process, vdd, temp) in CORNERS:
-                    continue
-                name = f"{process}_{'cold' if temp < 0 else 'hot'}_{str(vdd).replace('.', 'v')}"
-                about = f"{PROCESS[process]} devices, {temp} C, {vdd} V"
-                if passives:
-                    name += f"_{passives}"
-                    about += f", resistors and capacitors {passives}"
-                found.append((name, process, vdd, temp, passives, rext_scale, about))
-    found.append(("ff_hot_1v7_high", "ff", 1.7, 85, "high", 0.99, "fast devices, 85 C, 1.7 V, resistors and capacitors high"))
-    found.append(("ss_cold_1v7_low", "ss", 1.7, -20, "low", 1.01, "slow devices, -20 C, 1.7 V, resistors and capacitors low"))
+    taken = {(corner["process"], corner["vdd"], corner["temp"]) for corner in corners()}
+    paired = {corner["process"]: (corner.get("res"), corner["params"]["rext_scale"]) for corner in corners()}
+    found = [crossing(process, vdd, temp, *paired[process]) for process in ("tt", "ss", "ff") for temp in (-20, 85)
+             for vdd in (1.7, 1.9) if (process, vdd, temp) not in taken]
+    found += [crossing("ff", 1.7, 85, "high", paired["ff"][1]), crossing("ss", 1.7, -20, "low", paired["ss"][1])]
     return tuple(found)
 
 
