@@ -282,7 +282,11 @@ Gain at 4 GHz fell with temperature at the fast corner
       five at the hot, fast crossing with resistors high, which railed the rf_resistance bench
       there, so the DAC's outputs into vb and ib3 are 1.25 times larger (MPB 80 um, MP3 46 um),
       and MNX is 1.5 um long, which gave MN1 and MN2 back their 50 mV of headroom at that
-      crossing. The spread over every crossing and tt fell to 1.20 dB.
+      crossing. The spread over every crossing and tt fell to 1.20 dB (whole sign-off run).
+      The DAC was first widened through its input diode MUD (4.5 to 4 um), which gave the same
+      nominal steps but 1.3% more current at tt's code and 18.01 mW there, over the 18 mW row
+      (operating point at the found code, core extracted), so the output mirrors were scaled
+      instead.
 
 Benches
 -------
@@ -370,3 +374,10 @@ Open
 Input match
    See "Input match detuned by the drawn core" above: S11 is -6.1 to -8.5 dB with the core
    extracted, listed in ``signoff/pending`` as input_match with its three attempts.
+
+Fast devices at 85 C and 1.9 V
+   Run first by ``make crossings`` on this design: gm_sense keeps 49.7 mV of vds - vdsat (MPAC)
+   against the design's 50 mV, 48.7 mV before the V_ref share (calib bench), and the calib
+   bench's trip run reads a comparator offset of -28.2 mV with V_ref at 1.057 V, also at code 11,
+   where that crossing calibrates. The cause of the offset is not found. Both are listed in
+   ``signoff/pending``.

@@ -359,12 +359,13 @@ metrics.
 
 ## Run time
 
-CPU time of each bench in the whole sign-off run of the results table (`python3 -m
-fillband.bench_times`, each run's wall time summed, which stands for CPU time because every
-ngspice run is single-threaded): rf 84.3 min (45 runs: the four corners with 8 samples each and
-the nine crossings of the spread rows), chain 73.1 min (4 runs, each 2 us past done and a
-held-code operating point), linearity 16.2 min, calib 6.9 min, model 4.9 min, rf_resistance 2.2
-min, startup 2.1 min, chain_open 1.9 min, flow 1.8 min of wall time on two threads, bias_loop
-0.3 min, pin_fault 0.2 min, and logic under a second. That run shared the 8 cores with `make
-crossings`, so these times and its wall times are longer than on an idle machine: the sign-off of `fillband.toml` took 1,970 s (the rows
-1,804 s and the three planted faults 164 s), and the sign-off of `lna_core.toml` 15 s.
+CPU time of each bench in the whole sign-off run of `.ci/run` on a clean clone at commit 6ebebe1,
+on an otherwise idle machine, whose values.csv equals that of the results table's run at 42ea278
+in every row (`python3 -m fillband.bench_times`, each run's wall time summed, which stands for
+CPU time because every ngspice run is single-threaded): chain 65.5 min (4 runs, each 2 us past
+done and a held-code operating point), rf 42.9 min (45 runs: the four corners with 8 samples each
+and the nine crossings of the spread rows), calib 7.4 min, linearity 6.2 min, model 5.0 min,
+rf_resistance 2.6 min, chain_open 2.3 min, flow 2.2 min of wall time on two threads, startup 1.7
+min, bias_loop 0.3 min, pin_fault 0.2 min, and logic under a second. On 8 cores the sign-off of
+`fillband.toml` took 1,470 s (the rows 1,308 s and the three planted faults 162 s), and the
+sign-off of `lna_core.toml` 16 s.
